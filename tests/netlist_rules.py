@@ -25,9 +25,8 @@ def subcircuits(text):
     return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
 
 
-def check_text(text, label, known=(), wire_loads=False):
-    """Problems found in one netlist. known names subcircuits of other files; wire_loads allows the
-    estimated R and C of the wires, which stand only until the array is drawn."""
+def check_text(text, label, known=()):
+    """Problems found in one netlist. known names subcircuits of other files."""
     problems = []
     subcircuit, names = None, {}
     defined = subcircuits(text) | {name.lower() for name in known}
@@ -50,10 +49,6 @@ def check_text(text, label, known=(), wire_loads=False):
             continue
         if subcircuit is None:
             problems.append(f"{label}: element outside a subcircuit: {words[0]}")
-            continue
-        if wire_loads and keyword[0] in "rc" and len(words) == 4:
-            for node in words[1:3]:
-                names.setdefault(node.lower(), set()).add(node)
             continue
         if not keyword.startswith("x"):
             problems.append(f"{label} {subcircuit}: {words[0]} is not a kit transistor or a subcircuit")
@@ -91,6 +86,6 @@ def unexplained_devices(text, label):
     return problems
 
 
-def check_file(path, known=(), wire_loads=False):
+def check_file(path, known=()):
     path = Path(path)
-    return check_text(path.read_text(), path.name, known, wire_loads)
+    return check_text(path.read_text(), path.name, known)

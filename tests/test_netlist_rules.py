@@ -11,7 +11,6 @@ from netlist_rules import check_file, check_text, subcircuits  # noqa: E402
 
 BLOCKS = sorted((ROOT / "netlist").glob("*.spice"))
 KNOWN = set().union(*(subcircuits(path.read_text()) for path in BLOCKS))
-WIRE_LOADS = {"sram_array"}  # estimated wire R and C until the array is drawn
 
 
 # THE PROJECT'S NETLISTS
@@ -25,7 +24,7 @@ def test_every_block_is_found():
 
 @pytest.mark.parametrize("path", BLOCKS, ids=[path.stem for path in BLOCKS])
 def test_block_keeps_the_rules(path):
-    assert check_file(path, KNOWN, path.stem in WIRE_LOADS) == []
+    assert check_file(path, KNOWN) == []
 
 
 # KNOWN BAD NETLISTS
@@ -69,15 +68,9 @@ def test_ideal_element_is_found():
     assert any("R1" in problem for problem in check_text(bad, "resistor"))
 
 
-def test_wire_load_stands_only_where_allowed():
-    wired = GOOD.replace(".ends", "Rwire Y far 5.0\nCwire far VSS 0.35f\n.ends")
-    assert check_text(wired, "wired", wire_loads=True) == []
-    assert len(check_text(wired, "unwired")) == 2
-
-
-def test_source_is_not_a_wire_load():
+def test_source_is_found():
     bad = GOOD.replace(".ends", "V1 Y VSS 1.8\n.ends")
-    assert any("V1" in problem for problem in check_text(bad, "source", wire_loads=True))
+    assert any("V1" in problem for problem in check_text(bad, "source"))
 
 
 def test_multiplier_on_own_subcircuit_is_found():
