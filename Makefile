@@ -1,18 +1,16 @@
 CONFIG := signoff/sram16x16.toml
 BENCHES := pattern critical access power standby droop read_snm write_margin write_margin_dip sense sag
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 
 .PHONY: typical test unit signoff generate
 
-# BENCHES AT THE TYPICAL CORNER, THEN THE RESULTS TABLE (build/typical.md)
+# BENCHES AT THE TYPICAL CORNER, SIDE BY SIDE, THEN THE RESULTS TABLE (build/typical.md)
 typical:
 	@mkdir -p build; rm -f build/typical.md
-	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-		table=build/signoff/sram16x16.sim.$$bench/spec/table.md; \
-		test -s $$table || { echo "no table from $$bench"; exit 1; }; \
-		if [ -s build/typical.md ]; then tail -n +3 $$table; else cat $$table; fi >> build/typical.md; \
-	done
+	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/typical
+	@test -s build/typical/spec/table.md || { echo "no results table in build/typical/spec"; exit 1; }
+	@cp build/typical/spec/table.md build/typical.md
 	@echo; echo "Results at tt (build/typical.md):"; cat build/typical.md
 
 # MEASUREMENT AND NETLIST TESTS, THEN THE WHOLE SIGN-OFF
@@ -21,11 +19,17 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs side by side; each log is printed when all have ended
 signoff:
-	@for config in signoff/*.toml; do \
+	@mkdir -p build; status=0; pids=""; logs=""; \
+	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
-		signoff run $$config || exit 1; \
-	done
+		log=build/$$(basename $$config .toml).signoff.log; logs="$$logs $$log"; \
+		signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in $$logs; do echo "== $$log"; cat $$log; done; \
+	exit $$status
 
 generate:
 	$(PYTHON) netlist/generate.py

@@ -79,8 +79,13 @@ class Stimulus:
         return points
 
 
+def ns(t):
+    """A time in ns, written exactly to the picosecond."""
+    return f"{t:.3f}".rstrip("0").rstrip(".")
+
+
 def source(name, node, points):
-    text = " ".join(f"{t:.4g}n {{vdd*{v}}}" for t, v in points)
+    text = " ".join(f"{ns(t)}n {{vdd*{v}}}" for t, v in points)
     words = text.split(" ")
     lines, line = [], f"V{name} {node}_src 0 PWL("
     for i in range(0, len(words), 2):
@@ -146,15 +151,15 @@ def critical_prints(stimulus, reads):
     lines = []
     for name, k in reads:
         start = stimulus.edge(k)
-        window = f"td={start - 0.5:.4g}n"
+        window = f"td={ns(start - 0.5)}n"
         lines += [f"meas tran t_dwl_{name} when v(xdut.dwl)=half rise=1 {window}",
                   f"meas tran t_wl_{name} when v(xdut.wl15)=half rise=1 {window}",
                   f"meas tran t_sae_{name} when v(xdut.sae)=half rise=1 {window}",
                   f"meas tran bl_{name} find v(xdut.bl15) when v(xdut.sae)=half rise=1 {window}",
                   f"meas tran blb_{name} find v(xdut.blb15) when v(xdut.sae)=half rise=1 {window}",
-                  f"let dwl_far_{name}_ns = (t_dwl_{name} - {start}e-9) * 1e9",
-                  f"let wl15_far_{name}_ns = (t_wl_{name} - {start}e-9) * 1e9",
-                  f"let sae_{name}_ns = (t_sae_{name} - {start}e-9) * 1e9",
+                  f"let dwl_far_{name}_ns = (t_dwl_{name} - {ns(start)}e-9) * 1e9",
+                  f"let wl15_far_{name}_ns = (t_wl_{name} - {ns(start)}e-9) * 1e9",
+                  f"let sae_{name}_ns = (t_sae_{name} - {ns(start)}e-9) * 1e9",
                   f"let bl_diff_{name}_mv = (bl_{name} - blb_{name}) * 1000",
                   f"print dwl_far_{name}_ns wl15_far_{name}_ns sae_{name}_ns bl_diff_{name}_mv"]
     return lines
@@ -167,7 +172,7 @@ CRITICAL_VECTORS = ["v(vdd)", "v(clk)", "v(xdut.dwl)", "v(xdut.wl15)",
 def deck(title, stimulus, body):
     end = stimulus.end()
     lines = [title, HEADER.strip()] + params(stimulus.period) + pins_and_instance(stimulus)
-    lines += ["", ".options klu", f".tran {STEP_PS}p {end:.4g}n", ""] + body + [".endc", ".end"]
+    lines += ["", ".options klu", f".tran {STEP_PS}p {ns(end)}n", ""] + body + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -225,7 +230,7 @@ def power():
     stimulus = Stimulus(cycles, 50)
     start, stop = stimulus.edge(2), stimulus.edge(len(cycles))
     body = [".control", "set num_threads=1", "save v(vdd) i(vdd)", "run",
-            f"meas tran supply_avg avg i(vdd) from={start}n to={stop}n",
+            f"meas tran supply_avg avg i(vdd) from={ns(start)}n to={ns(stop)}n",
             "let active_uw = -supply_avg * v(vdd)[0] * 1e6", "print active_uw"]
     return deck("sram16x16 power: alternating writes and reads, one access per 50 ns", stimulus, body)
 
