@@ -454,8 +454,54 @@ def sense():
     return "\n".join(lines) + "\n" + SENSE_CONTROL + ".end\n"
 
 
+def array_read():
+    """The drawn array alone: the far cell of column 15 reads a 0 on word line 15 while the rest of
+    the column holds 1, so their leakage works against the read."""
+    far = BITS - 1
+    lines = ["sram_array read: far cell of column 15 on word line 15, the rest of the column opposite",
+             HEADER.strip(),
+             f".param rsource={RSOURCE}  $ host driver impedance",
+             f".param edge={EDGE_NS}n",
+             ".param t_row=0.5n  $ row gate falls",
+             ".param settle=0.3n  $ sense window after word line 15 reaches half its level",
+             ".csparam settle={settle} level={vdd - droop}", "",
+             "* SUPPLIES",
+             "* droop is the corner's code-10 droop of wl_droop, from the droop bench",
+             "Vdd vdd 0 {vdd}", "Vwl vwl 0 {vdd - droop}", "",
+             "* WORD LINE 15 ON A DRIVER OF THE ROW DECODER'S SIZES",
+             "Vrow row_src 0 PWL(0 {vdd} {t_row} {vdd} {t_row+edge} 0)", "Rrow row_src rowb {rsource}",
+             "XMNdriver wl15 rowb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58",
+             "XMPdriver wl15 rowb vwl vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58",
+             "", "* OTHER WORD LINES LOW", "Vlow low_src 0 0"]
+    lines += [f"Rwl{r} low_src wl{r} {{rsource}}" for r in range(WORDS - 1)] + ["Rdwl low_src dwl {rsource}"]
+    lines += ["", "* BITLINES", "* Column 15 floats from its precharge level; the others and RBL stay at VDD",
+              "* through a precharge device's resistance."]
+    lines += [f"R{line}{c} vdd {line}{c} 1k" for c in range(far) for line in ("bl", "blb")]
+    lines += ["Rrbl vdd rbl 1k", "", "* ARRAY",
+              "Xarray " + " ".join(f"bl{c}" for c in range(BITS)) + " " + " ".join(f"blb{c}" for c in range(BITS))
+              + " " + " ".join(f"wl{r}" for r in range(WORDS)) + " dwl rbl vdd 0 sram_array", "",
+              "* STORED STATES", f".ic v(bl{far})={{vdd}} v(blb{far})={{vdd}}"]
+    for r in range(WORDS):
+        for c in range(BITS):
+            one = 0 if (r, c) == (WORDS - 1, far) else 1 if c == far else (CHECKERBOARD >> c & 1) ^ (r % 2)
+            lines.append(f".ic v(xarray.xcell_{r}_{c}.q)={{vdd*{one}}} v(xarray.xcell_{r}_{c}.qb)={{vdd*{1 - one}}}")
+    lines += [f".ic v(xarray.xdummy_{c}.q)=0 v(xarray.xdummy_{c}.qb)={{vdd}}" for c in range(BITS)]
+    lines += ["", ".tran 5p 2n", "", ".control", "set num_threads=1",
+              f"save v(wl15) v(bl{far}) v(blb{far})", "run",
+              "let half = level / 2",
+              "meas tran t_wl when v(wl15)=half rise=1",
+              "let t_sense = t_wl + settle",
+              f"meas tran bl_sense find v(bl{far}) at=$&t_sense",
+              f"meas tran blb_sense find v(blb{far}) at=$&t_sense",
+              "let diff_mv = (blb_sense - bl_sense) * 1000",
+              "let wl_ns = t_wl * 1e9",
+              "print diff_mv wl_ns", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 OUTPUTS = {"pattern.sp": pattern, "critical.sp": critical, "access.sp": access, "power.sp": power,
-           "standby.sp": standby, "sense.sp": sense}
+           "standby.sp": standby, "sense.sp": sense,
+           "array_read.sp": array_read}
 
 if __name__ == "__main__":
     for name, make in OUTPUTS.items():
