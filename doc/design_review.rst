@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design by readers who had no part in it, working concrete cases
 through it from single-device operating points and hand calculation. A second review of the plan
-added the cases C1 to C3. The table keeps each fault found, the fix taken and what covers it now.
+added the cases C1 to C3. A review of the first cut as built added E1 to E3, and a review of the
+plan for the drawn array, the model and the logic added D1 to D5, of which D2 and D3 concern the
+model and the logic and are entered with them. The table keeps each fault found, the fix taken and what covers it now.
 Where the cover is a pending row, the fault is not yet shown closed.
 
 .. list-table::
@@ -33,9 +35,10 @@ Where the cover is a pending row, the fault is not yet shown closed.
        original corners put each skew at its easy temperature.
      - hides a failure
      - Corners sf_hot and fs_cold, relabelled by device.
-     - function_corners and critical_extracted at the locked corners. The crossing runs outside
-       CI (sf -20 C, fs 85 C, ss -20 C and ff 85 C at 1.4 V) are not run yet and stand in
-       ``signoff/pending``.
+     - function_corners and critical_extracted at the locked corners. Crossing runs outside CI
+       of droop, sense, critical and access at sf -20 C, fs 85 C and ff 85 C at 1.4 V and ss
+       -20 C at 1.95 V, and of the extracted array with its passives against the transistors,
+       recorded in ``doc/crossings.rst``.
    * - R4
      - A replica word line on its own short driver fires SAE with 20 to 60 mV on the far column.
      - breaks function
@@ -91,3 +94,46 @@ Where the cover is a pending row, the fault is not yet shown closed.
        and amplifier at random.
      - Own rows ``sense_ss_cold`` and ``sense_fs_cold``: mean minus 3 sigma of the remaining
        differential at least 0.
+   * - E1
+     - Stimulus times written with four significant digits collapse past 1000 ns. The pattern
+       deck's clock read ``999.9n 0, 1000n 1, 1010n 1, 1010n 0``, so its last fifteen reads ran on
+       zero-time edges, and the critical deck's windows past 1000 ns rounded by up to 0.5 ns.
+     - voids part of the pattern row
+     - Every time in the generated decks is written exactly to the picosecond.
+     - ``tests/test_generated.py``: every PWL's times strictly increase and every edge takes the
+       0.2 ns rise time, in each macro deck and in a stimulus past 1000 ns, and a collapsed edge
+       is caught. ``pattern`` at tt read 512 of 512 bits after the change.
+   * - E2
+     - The main job ran the benches one after another and took 22 min.
+     - slows every design turn
+     - ``make typical`` runs all benches in one ``signoff sim`` call on every core.
+     - Wall time of ``make typical`` stated in the README.
+   * - E3
+     - At ss_cold SAE rises when the low bitline is already near ground, so the sense rows say
+       little about the amplifier and part of the access time is spent waiting.
+     - costs access time, no failure
+     - None now. The delay that an earlier SAE would save is stated in the sense notes.
+     - ``doc/sense_notes.rst``, from an access run at ss_cold on the extracted array.
+   * - D1
+     - A layout key on ``sram_cell`` would hand the extracted cell to the sense deck, whose
+       ``alter`` of the weak cell by device name then fails because extraction renumbers devices.
+     - blocks two met rows
+     - Only ``sram_array`` is drawn and has a layout key. The two cells stay schematic in both
+       configurations, and the sense deck takes its wire loads from the extracted array.
+     - ``sense_ss_cold`` and ``sense_fs_cold`` in CI with the array drawn. The sense notes give
+       the extracted loads against the old estimates.
+   * - D4
+     - The drawn array, its own configuration and the faults would take CI from about 25 min to
+       about 40 min.
+     - breaks the CI time aim of 30 min
+     - The two configurations run side by side. The layout fault is aimed at LVS and the circuit
+       fault at the short sag bench.
+     - Wall time of a clean-clone CI run stated in the README.
+   * - D5
+     - LVS of ``sram_array`` takes subcircuits only from listed cells, so a configuration that
+       lists the array alone leaves the replica cells undefined, and a cell drawn without taps
+       leaves its wells floating.
+     - blocks LVS
+     - ``signoff/sram_array.toml`` lists ``sram_cell`` and ``sram_replica_cell`` with their
+       schematics. Only the array is drawn as a top cell, with its taps inside.
+     - LVS of ``sram_array`` in its own configuration.
