@@ -1,8 +1,9 @@
 CONFIG := signoff/sram16x16.toml
 BENCHES := pattern critical access power standby droop read_snm write_margin write_margin_dip sense sag
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: typical test unit signoff generate
+.PHONY: typical test unit signoff generate layout pictures
 
 # BENCHES AT THE TYPICAL CORNER, THEN THE RESULTS TABLE (build/typical.md)
 typical:
@@ -30,3 +31,11 @@ signoff:
 generate:
 	$(PYTHON) netlist/generate.py
 	$(PYTHON) bench/generate.py
+
+# ARRAY LAYOUT (build/layout/sram_array.gds), DRAWN WITH KLAYOUT'S PYTHON MODULE
+layout:
+	$(PYTHON_EXE) layout/sram_array.py
+
+# PICTURES OF THE ARRAY AND ONE CELL FOR doc/
+pictures: layout
+	$(PYTHON_EXE) layout/render.py

@@ -1,0 +1,59 @@
+import os
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+from sram_array import H, OUTPUT, ROOT, TAP_H, W
+
+PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+
+NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
+LI1, MCON, MET1, VIA, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
+OUTLINED = {NWELL, MET2}
+LI1_COLOR = 0xc08a30  # the kit's li1 is too pale on white
+
+
+def view_of(gds, shown):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(PROPERTIES))
+    view.max_hier()
+
+    # implants and markers hide the devices, so they are never drawn
+    for layer in view.each_layer():
+        source = (layer.source_layer, layer.source_datatype)
+        layer.visible = source in shown
+        if source in OUTLINED:
+            layer.dither_pattern = 1
+            layer.width = 2
+        if source == LI1:
+            layer.fill_color = layer.frame_color = LI1_COLOR
+    return view
+
+
+def render(view, box, path, width):
+    height = round(width * box.height() / box.width())
+    view.zoom_box(box)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image_with_options(str(path), width, height, 0, 1, 0, box, False)
+
+
+def main():
+    # ARRAY: wells, devices and bitlines
+    view = view_of(OUTPUT, {NWELL, DIFF, TAP, POLY, MET1})
+    whole = view.active_cellview().cell.dbbox().enlarged(0.5, 0.5)
+    render(view, whole, ROOT / "doc" / "sram_array.png", 1400)
+
+    # CELL: row 0, column 2 (not mirrored), with a margin that shows the shared edges
+    view = view_of(OUTPUT, {NWELL, DIFF, TAP, POLY, LICON, LI1, MCON, MET1, VIA, MET2})
+    x0, y0 = 2 * W / 1000, (H + TAP_H) / 1000
+    cell = db.DBox(x0, y0, x0 + W / 1000, y0 + H / 1000).enlarged(0.4, 0.4)
+    render(view, cell, ROOT / "doc" / "sram_cell.png", 1000)
+
+
+if __name__ == "__main__":
+    main()
