@@ -2,11 +2,12 @@ CONFIG := signoff/sram16x16.toml
 BENCHES := pattern critical access power standby droop read_snm write_margin write_margin_dip sense sag
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: typical test unit signoff generate
+.PHONY: typical test unit signoff generate layout pictures
 
 # BENCHES AT THE TYPICAL CORNER, SIDE BY SIDE, THEN THE RESULTS TABLE (build/typical.md)
-typical:
+typical: layout
 	@mkdir -p build; rm -f build/typical.md
 	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/typical
 	@test -s build/typical/spec/table.md || { echo "no results table in build/typical/spec"; exit 1; }
@@ -14,13 +15,13 @@ typical:
 	@echo; echo "Results at tt (build/typical.md):"; cat build/typical.md
 
 # MEASUREMENT AND NETLIST TESTS, THEN THE WHOLE SIGN-OFF
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs side by side; each log is printed when all have ended
-signoff:
+signoff: layout
 	@mkdir -p build; status=0; pids=""; logs=""; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
@@ -34,3 +35,11 @@ signoff:
 generate:
 	$(PYTHON) netlist/generate.py
 	$(PYTHON) bench/generate.py
+
+# ARRAY LAYOUT (build/layout/sram_array.gds), DRAWN WITH KLAYOUT'S PYTHON MODULE
+layout:
+	$(PYTHON_EXE) layout/sram_array.py
+
+# PICTURES OF THE ARRAY AND ONE CELL FOR doc/
+pictures: layout
+	$(PYTHON_EXE) layout/render.py
