@@ -255,12 +255,13 @@ def main():
     # STORAGE NET LABELS
     # Benches set and probe q and qb by name. The labels keep those names in the extracted
     # netlist even where LVS does not match, as under a planted layout fault.
+    cells = [(f"xcell_{r}_", y, r % 2 == 1) for r, y in enumerate(rows_y)] + [("xdummy_", dummy_y, True)]
     for c, (x, flip) in enumerate(columns[:COLUMNS]):
-        for r, y in enumerate(rows_y):
+        for prefix, y, flip_y in cells:
             for net, (local_x, local_y) in (("q", (2310, 800)), ("qb", (W - 2310, H - 800))):
                 local_x = W - local_x if flip else local_x
-                local_y = H - local_y if r % 2 else local_y
-                array.label("li1", f"xcell_{r}_{c}_{net}", x + local_x, y + local_y)
+                local_y = H - local_y if flip_y else local_y
+                array.label("li1", f"{prefix}{c}_{net}", x + local_x, y + local_y)
 
     array.write(OUTPUT)
 
