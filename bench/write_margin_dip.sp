@@ -21,7 +21,8 @@ XMPdriver wl0 wlb vwl vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 as=1.45 ad=1.45 p
 
 * ROW LOADS
 * Two rows, a data row and the dummy row, are charged from VWL every 20 ns as in back-to-back reads.
-* Each row is 16 cells of access gate and wire, 55 fF as estimated for the array.
+* Each row is 55 fF, above the 43.5 fF (WL15) and 49.1 fF (DWL) that the drawn array takes
+* from a 1.58 V step at tt.
 Vrow row_source 0 PULSE({vdd} 0 20n 0.1n 0.1n 9.8n 20n)
 Rrow row_source rowb 200
 XMNrow1 row1 rowb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58

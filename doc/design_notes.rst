@@ -127,3 +127,40 @@ for each of the 272 cells, and the precharge devices 0.98 nA (``signoff sim
 signoff/sram16x16.toml standby --corner tt``, 2026-12-25). At the signed corner, ff_hot, it is
 0.030 uA. Fix: the standby bench declares ``array_ua`` as printed in uA (``as_printed``), with this
 reason beside it in the configuration. The row's limit is unchanged.
+
+Pattern deck's last reads on zero-time clock edges
+--------------------------------------------------
+
+The deck generator wrote every PWL time with four significant digits, so past 1000 ns the clock
+read ``999.9n 0, 1000n 1, 1010n 1, 1010n 0``. The last fifteen reads of the pattern deck ran on
+edges of zero length, and the critical deck's measurement windows past 1000 ns rounded by up to
+0.5 ns. Fix: times are written exactly to the picosecond, and a generator test checks that every
+PWL's times increase and every edge takes the 0.2 ns rise time, with a stimulus past 1000 ns.
+``signoff sim signoff/sram16x16.toml pattern --corner tt`` then read 512 of 512 bits (12 min 35 s,
+2026-12-25, schematic array).
+
+Substrate cut off by the well stripes
+-------------------------------------
+
+The first drawn array had its substrate taps on one edge of each column. Magic's latch-up rule
+LU.2 then failed at 504 places: the n-well stripe runs the full column, and Magic grows a
+substrate tap's reach only outside the well, so the p region beyond the stripe had no tap. Fix:
+the tap rows carry a substrate tap on both edges of every column.
+
+Storage nets of the extracted array
+-----------------------------------
+
+The standby and array benches set every cell's state with ``.ic`` on ``xarray.xcell_R_C.q``.
+signoff renames the extracted nets after the LVS match, so these names exist only while LVS
+matches, and under a planted layout fault the decks stopped with "no such vector". The dummy
+row's nets had no names at all, and the array bench stopped at its ``.ic`` lines. Fix: the layout
+script labels q and qb of every data and dummy cell on li1 with the flattened names
+(``xcell_3_5_q``, ``xdummy_4_qb``), and DRC and LVS stay clean with the labels.
+
+Checks of a new analog configuration
+------------------------------------
+
+``signoff run --only drc,lvs,original`` stopped with SIGNOFF ERROR, because ``original`` is a
+check of kind cells only. A full run of the array's configuration failed at spec until the array
+bench and its row were written, since every analog configuration needs one. ``signoff extract``
+writes no netlist when LVS fails, and removes the one it wrote before.

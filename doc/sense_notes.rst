@@ -14,11 +14,13 @@ Its bitline differential at SAE, less the amplifier's offset, must stay positive
 Sense bench
 -----------
 
-``bench/sense.sp`` is typed out by ``bench/generate.py``, which takes k and the wire loads from
-``netlist/generate.py``. It holds:
+``bench/sense.sp`` is typed out by ``bench/generate.py``, which takes k from
+``netlist/generate.py`` and the wire loads from the drawn array. It holds schematic cells, because
+it alters the cell under test and the probe by device name, which extraction would renumber. It
+holds:
 
 - the row decoder with its dummy path, fed from wl_droop at code 10, driving word line 15 and
-  the dummy row through the array's estimated RC wire, with 16 cell gates on each;
+  the dummy row through 16 sections of wire, with 16 cell gates on each;
 - the cell under test at the far end of word line 15, the other 15 cells of column 15 (holding the
   opposite value, so that their leakage works against the read), the bitline wire, precharge and
   an idle write driver;
@@ -26,6 +28,26 @@ Sense bench
   timing block;
 - the amplifier under test, 10 fF on its Q, and the other 15 amplifiers as the load on SAE;
 - a probe cell with its bitlines held at VDD and its word line at VWL, used to find the weak point.
+
+The wire loads are the drawn array's wiring capacitance from ``signoff extract
+signoff/sram_array.toml sram_array`` (2026-12-25), spread evenly over the cell pitches of each
+line. The word lines are 0.26 um of metal 2, so each section also carries 2.8 ohm at 0.125
+ohm/sq. Extraction is capacitance only, so the macro benches see no word-line resistance.
+
+============ ================ ===================
+Net          Extracted (fF)   First estimate (fF)
+============ ================ ===================
+WL15         24.0             5.6 (16 x 0.35)
+DWL          27.9             5.6
+BL15, BLB15  4.8, 4.9         4.25 (17 x 0.25)
+RBL          4.8              4.0 (16 x 0.25)
+============ ================ ===================
+
+The word lines carry four times the estimate, because the cell is 5.8 um wide along them. With
+the 32 access gates, a 1.58 V step on the drawn WL15 draws 68.7 fC at tt (43.5 fF) and one on DWL
+77.5 fC (49.1 fF), from a one-off copy of the array bench's tt run folder with a zero-volt source
+in the word line. The droop, sag and write_margin_dip benches keep 55 fF a row, which covers both. The
+estimate took 80 ohm of word-line wire, and the drawn metal 2 gives 45 ohm.
 
 The enables arrive in the control block's order (RDEN, then PCHB, then WLEN) through 200 Ohm with
 0.2 ns edges. Each run prints these figures:
@@ -111,6 +133,20 @@ k   SAE, ss / fs (ns)       Diff, ss / fs (mV)
 k stays at 2. Doubling k saves only 0.1 ns of SAE delay because the buffer chain dominates. If
 access time runs short, firing SAE earlier through a higher trip point or a shorter buffer chain
 is the larger lever, and the margin leaves room for it.
+
+SAE fires late
+~~~~~~~~~~~~~~
+
+On the extracted array at ss_cold, WL15 reaches half its level 1.95 to 1.96 ns after the clock
+edge and SAE rises 2.94 to 2.97 ns after it. By then the low bitline is at 7 mV, so the
+differential at SAE (1407 to 1420 mV) is the whole swing, and the sense rows say little about the
+amplifier. The nominal differential passes 100 mV at 2.12 ns, which leaves the weakest cell about
+75 mV, above three sigma of the budgeted offset. An SAE fired there would save 0.82 to 0.85 ns of
+the 3.84 ns access time. We keep the timing as it is, since the access row holds by 4.2 ns, and
+the datasheet's timing notes will carry the same figures.
+
+These times come from ``signoff sim signoff/sram16x16.toml access --corner ss_cold`` on
+2026-12-25, rerun from its run folder with one ``wrdata`` line added for BL15, BLB15, SAE and WL15.
 
 Caveats
 ~~~~~~~
