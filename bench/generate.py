@@ -15,6 +15,7 @@ WORDS = 16
 BITS = 16
 TRIM = (1, 0)  # first trim code (TRIM1, TRIM0)
 STEP_PS = 100  # transient step and linearize grid; LTE control refines the edges
+PATTERN_STEP_PS = 200  # the pattern only samples settled outputs, so it takes the coarser grid
 EDGE_NS = 0.2
 CHANGE_NS = 1.0  # inputs move this long after each rising edge, as from the host's registers
 RSOURCE = 200
@@ -126,11 +127,11 @@ def params(period_ns):
             ".include $ROOT/netlist/sram16x16.spice", ""]
 
 
-def index(t_ns):
-    return int(round(t_ns * 1000 / STEP_PS))
+def index(t_ns, step_ps=STEP_PS):
+    return int(round(t_ns * 1000 / step_ps))
 
 
-def read_checks(stimulus):
+def read_checks(stimulus, step_ps=STEP_PS):
     """Lines that count the bits read back correctly, sampled just before the next edge."""
     lines = ["let good_bits = 0"]
     written = {}
@@ -138,7 +139,7 @@ def read_checks(stimulus):
         if operation == "W":
             written[address] = data
         elif operation == "R":
-            i = index(stimulus.edge(k) + stimulus.period - 0.3)
+            i = index(stimulus.edge(k) + stimulus.period - 0.3, step_ps)
             for b in range(BITS):
                 want = "gt" if written[address] >> b & 1 else "lt"
                 lines.append(f"let good_bits = good_bits + (v(q{b})[{i}] {want} half)")
@@ -173,10 +174,10 @@ CRITICAL_VECTORS = ["v(vdd)", "v(clk)", "v(xdut.dwl)", "v(xdut.wl15)",
                     "v(xdut.sae)", "v(xdut.bl15)", "v(xdut.blb15)", "v(xdut.vwl)"]
 
 
-def deck(title, stimulus, body):
+def deck(title, stimulus, body, step_ps=STEP_PS):
     end = stimulus.end()
     lines = [title, HEADER.strip()] + params(stimulus.period) + pins_and_instance(stimulus)
-    lines += ["", ".options klu", f".tran {STEP_PS}p {ns(end)}n", ""] + body + [".endc", ".end"]
+    lines += ["", ".options klu", f".tran {step_ps}p {ns(end)}n", ""] + body + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -188,10 +189,11 @@ def pattern():
         cycles += [("R", w, None) for w in range(WORDS)]
     stimulus = Stimulus(cycles, 20)
     vectors = ["v(vdd)", "v(xdut.vwl)"] + [f"v(q{b})" for b in range(BITS)]
-    body = control_start(stimulus, vectors) + read_checks(stimulus)
+    body = control_start(stimulus, vectors) + read_checks(stimulus, PATTERN_STEP_PS)
     body += ["let vwl_min_mv = vecmin(v(xdut.vwl)) * 1000", "let vwl_drop_mv = (v(vdd)[0] - vecmin(v(xdut.vwl))) * 1000",
              "print good_bits vwl_min_mv vwl_drop_mv"]
-    return deck("sram16x16 pattern: checkerboard and inverse written and read over all 16 words", stimulus, body)
+    return deck("sram16x16 pattern: checkerboard and inverse written and read over all 16 words", stimulus, body,
+                PATTERN_STEP_PS)
 
 
 def critical():

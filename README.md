@@ -29,6 +29,32 @@ word-line delay.
                                      Q0..15
 ```
 
+## Drawn array
+
+The bit-cell array is drawn by `layout/sram_array.py` with KLayout's Python module and is built
+into `build/layout/sram_array.gds` by `make layout`, so no GDS is committed. The cell is 5.80 um
+along the word line by 1.38 um along the bitline, with each half a half-turn of the other.
+Neighbouring cells are mirrored, so they share their bitline, supply and word-line contacts.
+Bitlines and VDD run down each column on metal 1, and each word line runs on metal 2 with a poly
+contact in every cell, so the array is extracted with capacitance only. From the bottom the array
+holds the dummy row, a tap row, rows 0 to 7, a tap row and rows 8 to 15. The replica column
+stands beyond column 15, and DWL rises beside it to replica rows 0 and 1. The array is 101.4 by
+26.4 um (2672 um2) and passes DRC in KLayout's deck and in Magic's full rules, and LVS, in
+`signoff/sram_array.toml`.
+
+![The drawn array](doc/sram_array.png)
+
+| Net | Wiring capacitance |
+|---|---|
+| WL15 | 24.0 fF (43.5 fF with its 32 access gates, from a 1.58 V step at tt) |
+| DWL | 27.9 fF (49.1 fF with its gates) |
+| BL15, BLB15 | 4.8 fF, 4.9 fF |
+| RBL | 4.8 fF |
+
+The macro configuration simulates the extracted array wherever a deck holds it. The two cells stay
+schematic there, because LVS takes the array's subcircuits from them and the sense deck alters
+its cells by device name. The sense deck takes its wire loads from the figures above.
+
 ## Results
 
 `spec/table.md` of the CI run on a clean clone of commit 734a3ad, 2026-12-25 (`.ci/run` with an
@@ -106,8 +132,9 @@ ratio is not closed yet.
 | Folder | Contents |
 |---|---|
 | `netlist/` | one block a file; `generate.py` types out the array, the decoder and the top level |
-| `bench/` | one ngspice deck a bench; `generate.py` types out the macro-level decks |
+| `bench/` | one ngspice deck a bench; `generate.py` types out the macro-level decks and the array bench |
 | `measure/` | read SNM, write margin and access time from the benches' waveforms |
-| `tests/` | tests of the measurements and of the netlists' rules; inputs in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits' copy and the pending list |
-| `doc/` | design review table and design notes |
+| `layout/` | the array's klayout.db script and the renderer of its pictures (`make pictures`) |
+| `tests/` | tests of the measurements, the netlists' rules, the generators and the layout script; inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | the macro's and the array's configurations, the locked limits' copy and the pending list; `crossings/` holds the corners run outside CI |
+| `doc/` | design review table, design notes, assist, sense and crossing notes, and the array's pictures |
