@@ -1,24 +1,30 @@
 CONFIG := signoff/sram16x16.toml
 ARRAY_CONFIG := signoff/sram_array.toml
-BENCHES := pattern critical access power standby droop read_snm write_margin write_margin_dip sense sag
+BENCHES := pattern critical access power standby droop sag
+MISMATCH_BENCHES := read_snm write_margin write_margin_dip sense
 PYTHON ?= python3
-JOBS ?= $(shell nproc)
 SAMPLES ?= 10
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: typical test unit signoff generate layout pictures
 
-# BENCHES AT THE TYPICAL CORNER, SIDE BY SIDE, THEN THE RESULTS TABLE (build/typical.md)
-# Mismatch rows take SAMPLES fixed-seed samples here; signoff run takes each row's own count.
+# BENCHES AT THE TYPICAL CORNER, THREE SIM CALLS SIDE BY SIDE, THEN ONE RESULTS TABLE
+# The mismatch benches take SAMPLES fixed-seed samples here; signoff run takes each row's own count.
+# signoff sim applies --samples to every bench it runs, so they get a call of their own.
 typical: layout
 	@mkdir -p build; rm -f build/typical.md
-	@signoff sim $(ARRAY_CONFIG) array_read --corner tt --out build/typical_array > build/typical_array.log 2>&1 & array=$$!; \
-	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/typical || exit 1; \
+	@signoff sim $(ARRAY_CONFIG) array_read --corner tt -j 1 --out build/typical_array \
+		> build/typical_array.log 2>&1 & array=$$!; \
+	signoff sim $(CONFIG) $(MISMATCH_BENCHES) --corner tt --samples $(SAMPLES) -j 3 --out build/typical_mismatch \
+		> build/typical_mismatch.log 2>&1 & mismatch=$$!; \
+	signoff sim $(CONFIG) $(BENCHES) --corner tt -j 4 --out build/typical || exit 1; \
+	wait $$mismatch || { cat build/typical_mismatch.log; exit 1; }; \
 	wait $$array || { cat build/typical_array.log; exit 1; }
-	@for table in build/typical/spec/table.md build/typical_array/spec/table.md; do \
+	@for table in build/typical/spec/table.md build/typical_mismatch/spec/table.md build/typical_array/spec/table.md; do \
 		test -s $$table || { echo "no results table $$table"; exit 1; }; \
 	done
 	@cat build/typical/spec/table.md > build/typical.md
+	@tail -n +3 build/typical_mismatch/spec/table.md >> build/typical.md
 	@tail -n +3 build/typical_array/spec/table.md >> build/typical.md
 	@echo; echo "Results at tt (build/typical.md):"; cat build/typical.md
 

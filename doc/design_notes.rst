@@ -164,3 +164,14 @@ Checks of a new analog configuration
 check of kind cells only. A full run of the array's configuration failed at spec until the array
 bench and its row were written, since every analog configuration needs one. ``signoff extract``
 writes no netlist when LVS fails, and removes the one it wrote before.
+
+Main job slower than its longest run
+------------------------------------
+
+Run side by side in one ``signoff sim`` call, ``make typical`` took 20 min on 8 cores, because the
+sense, read SNM and write-margin rows take 50 mismatch samples even at tt (120 CPU-min in all),
+and the pattern run stretched from about 11 min alone to 18.8 min beside seven others. Adding
+``--samples 10`` to the same call made every bench run ten samples, the pattern included. Fix:
+three calls side by side, the mismatch benches alone with ``--samples 10``, the other macro benches
+with one run each, and the array bench. The pattern deck also moved to a 200 ps grid, which cut its
+time points from 14,862 to 8,280 at tt.

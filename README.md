@@ -97,30 +97,32 @@ are `sense_ss_cold` and `sense_fs_cold`.
 ## Running it
 
 The project needs the sign-off tool `signoff` (installed on this machine, `signoff help`) with
-ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+ngspice 45, Magic, Netgen, KLayout and its Python module (`$PYTHON_EXE`), and the SKY130 kit
+under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failing item stands in `signoff/pending`.
 
-On a fresh machine, the main job runs every bench at the typical corner, one after the other,
-judges each row at tt whatever corners the row is signed at, and gathers the benches' tables into
-one results table, `build/typical.md`, which it prints at the end (each bench also leaves
-`spec/table.md` in its run folder under `build/signoff/`). A row's text names the corner at which
-it is signed off; in this table its Where column says tt, the corner it was run at. The run of
-2026-12-25 took 22 min of wall time on 8 cores.
+On a fresh machine, the main job draws the array and runs every bench at the typical corner in
+three `signoff sim` calls side by side on eight cores: the macro's benches without mismatch, its
+mismatch benches (read SNM, write margin and sense) with 10 fixed-seed samples where the rows take
+50 (`make typical SAMPLES=50` takes 50 here too), and the array's own bench. It judges each row at
+tt whatever corners the row is signed at, and prints one results table, `build/typical.md`. A row's text names the corner at which it is signed off; in this table its
+Where column says tt, the corner it was run at. TYPICAL_TIME
 
 ```
 make typical
 ```
 
-The tests are the measurement and netlist tests, then `signoff run` on each configuration in
-`signoff/`, which writes the whole results table to `build/signoff/sram16x16/spec/table.md`:
+The tests are the measurement, netlist, generator and layout-script tests, then the array's
+layout, then `signoff run` on each configuration in `signoff/`, the two side by side. The macro's
+whole results table is written to `build/signoff/sram16x16/spec/table.md` and the array's to
+`build/signoff/sram_array/spec/table.md`:
 
 ```
 .ci/run
 ```
 
-`.ci/run` installs what the project uses (make, patch, a Python venv with `tests/requirements.txt`)
-and then runs `make test`. On 8 cores the whole of it took 24 min 2 s of wall time in the run
-named under Results.
+`.ci/run` installs what the project uses (make, patch, a Python venv with `tests/requirements.txt`),
+checks for the tools above and then runs `make test`. CI_TIME
 
 ## Trim code
 
