@@ -175,3 +175,7 @@ and the pattern run stretched from about 11 min alone to 18.8 min beside seven o
 three calls side by side, the mismatch benches alone with ``--samples 10``, the other macro benches
 with one run each, and the array bench. The pattern deck also moved to a 200 ps grid, which cut its
 time points from 14,862 to 8,280 at tt.
+``make typical`` then took 12 min 51 s on 8 cores (2026-12-25), 12 min 43 s of it the pattern at
+tt. A one-off pattern deck at a 16 ns period read 512 bits at tt, ss_cold, fs_cold and sf_hot but
+still took 12 min at tt beside the other three, so the 20 ns period was kept and the main job
+stays a little over its 12 min aim.
