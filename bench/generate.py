@@ -152,7 +152,8 @@ def control_start(stimulus, vectors):
 
 
 def critical_prints(stimulus, reads):
-    """50% times of the dummy row's far end and of WL15 at column 15, and BL15 - BLB15 at SAE."""
+    """50% times of DWL and WL15, and BL15 - BLB15 at SAE. The array is extracted with capacitance
+    only, so a word line's far end is its port."""
     lines = []
     for name, k in reads:
         start = stimulus.edge(k)

@@ -43,8 +43,9 @@ Where the cover is a pending row, the fault is not yet shown closed.
      - A replica word line on its own short driver fires SAE with 20 to 60 mV on the far column.
      - breaks function
      - RWL is the far end of a dummy row of 16 cells, driven through the data path's gates.
-     - ``access`` and ``critical`` print the 50% times of the dummy row's far end and of WL15 at
-       column 15, and BL15 - BLB15 at SAE, at every corner they run.
+     - ``access`` and ``critical`` print the 50% times of DWL and WL15 and BL15 - BLB15 at SAE,
+       at every corner they run. The array is extracted with capacitance only, so a word line's
+       far end is its port.
    * - R5
      - The sense budget used the nominal cell, and no row ran mismatch on the read path.
      - breaks function
