@@ -129,7 +129,8 @@ Where the cover is a pending row, the fault is not yet shown closed.
      - breaks the CI time aim of 30 min
      - The two configurations run side by side. The layout fault is aimed at LVS and the circuit
        fault at the short sag bench.
-     - Wall time of a clean-clone CI run stated in the README.
+     - Wall time of a clean-clone CI run stated in the README: 43 min 24 s on 8 cores for 331
+       CPU-min, of which the sense bench takes 197, so the aim is not met yet.
    * - D5
      - LVS of ``sram_array`` takes subcircuits only from listed cells, so a configuration that
        lists the array alone leaves the replica cells undefined, and a cell drawn without taps

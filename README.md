@@ -57,42 +57,51 @@ its cells by device name. The sense deck takes its wire loads from the figures a
 
 ## Results
 
-`spec/table.md` of the CI run on a clean clone of commit 734a3ad, 2026-12-25 (`.ci/run` with an
-empty HOME, 8 cores, 24 min 2 s of wall time; it ended SIGNOFF OPEN, with only the six rows of the
-parts not built yet open). The clone has no shared lock beside it, so that run compared no lock;
-`signoff lock` in the working tree the same day gave LOCK PASS. Every figure comes from the
-schematic: the SPICE blocks under `netlist/` (hand-written, with the array, the decoder and the
-top level typed out by `netlist/generate.py`) with the estimated wire loads of the array, since
-nothing is drawn yet, so the rows named
-"extracted" are run on the schematic too (see `drawn_array` in `signoff/pending`). Rows with "3sigma
-of 50 samples" are mean minus 3 sigma over signoff's fixed-seed mismatch samples. The two sense rows
-are `sense_ss_cold` and `sense_fs_cold`.
+`spec/table.md` of both configurations from the CI run on a clean clone of commit 2a1ce7c,
+2026-12-25: `.ci/run` with an empty HOME and a copy of `../shared` beside the clone, 8 cores,
+43 min 24 s of wall time. It ended SIGNOFF PASS for `sram_array` and SIGNOFF OPEN for
+`sram16x16`, where only the six rows of the parts not built yet (the model, the logic and its
+flow) are open, each in `signoff/pending`. The commits after 2a1ce7c change documents and one
+docstring only.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Read SNM at 1.4 V, word line at its underdrive level, mean minus 3 sigma, worst corner | at least 70 | 247.23 | mV | sf_hot temp=-20 vdd=1.4, 3sigma of 50 samples | 247.23 | 421.43 | met on the schematic |
-| Write margin (bitline level at which the cell flips) at 1.4 V, mean minus 3 sigma, worst corner | at least 100 | 196.9 | mV | fs_cold temp=85 vdd=1.4, 3sigma of 50 samples | 196.9 | 604.93 | met on the schematic |
-| Read SNM at 1.3 V, mean minus 3 sigma, worst corner | at least 40 | 215.54 | mV | sf_hot temp=-20 vdd=1.3, 3sigma of 50 samples | 215.54 | 394 | met on the schematic (stretch) |
-| Checkerboard and inverse over all 16 words, bits read back correctly, typical corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
-| Checkerboard and inverse over all 16 words, bits read back correctly, every corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
-| Critical row and column, extracted, write and read both data values (16 bits x 2) | at least 32 | 32 | bits | tt | 32 | 32 | met on the schematic |
-| Clock edge to latched data at 1.4 V, slow, -20 C, extracted array | at most 8 | 3.591 | ns | ss_cold | 3.591 | 3.591 | met on the schematic |
-| Array standby current at 1.95 V, fast, 85 C, word lines low | at most 8 | 0.030309 | uA | ff_hot | 0.030309 | 0.030309 | met on the schematic |
-| Active power of all blocks with the droop stage, 1.8 V, typical, 25 C, one access per 50 ns | at most 200 | 141.09 | uW | tt | 141.09 | 141.09 | met on the schematic |
-| Real-number model against transistors, access time error | at most 15 |  | % |  |  |  | not measured |
-| Self-checking bench of the logic around the macro model, failed checks | at most 0 |  | count |  |  |  | not measured |
-| Logic outputs unknown after reset, in Icarus | at most 0 |  | count |  |  |  | not measured |
-| Worst setup or hold slack of the routed logic at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack of the routed logic at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Violations left by the detailed router of the logic | at most 0 |  | count |  |  |  | not measured |
-| Droop at the chosen code at 85 C less its droop at -20 C, at each corner's process and supply | at least 0 | 41.534 | mV | ss_cold | 41.534 | 57.707 | met on the schematic |
-| Sign changes of VWL about its settled level after a 10 uA load step, one overshoot allowed | at most 1 | 1 | count | tt | 1 | 1 | met on the schematic |
-| Static supply current of the droop stage at the chosen code, 1.8 V, typical, 25 C | at most 20 | 14.029 | uA | tt | 14.029 | 14.029 | met on the schematic |
-| Write margin at 1.4 V with VWL held at its lowest level under back-to-back reads, mean minus 3 sigma | at least 100 | 196.65 | mV | fs_cold, 3sigma of 50 samples | 196.65 | 435.23 | met on the schematic |
-| Lowest VDD - VWL while the host supply falls 0.4 V in 10 ns with reads running | at least 0 | 87.465 | mV | sf_hot | 87.465 | 89.251 | met on the schematic |
-| Reads that fail (differential under 100 mV or a flipped cell) during the host supply sag | at most 0 | 0 | count | sf_hot | 0 | 0 | met on the schematic |
-| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1367 | mV | ss_cold, 3sigma of 50 samples | 1367 | 1432 | met on the schematic |
-| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1043.9 | mV | fs_cold, 3sigma of 50 samples | 1043.9 | 1279.7 | met on the schematic |
+Every figure comes from transistors. In the Array column, "extracted" marks rows whose benches
+hold the array as extracted from its layout (wiring capacitance, no resistance) with the other
+blocks as schematics, and "not in the bench" marks rows whose benches hold schematic blocks only.
+signoff's Status column says "on the schematic" wherever any block of a bench is schematic. Rows
+with "3sigma of 50 samples" are mean minus 3 sigma over signoff's fixed-seed mismatch samples. The
+two sense rows are `sense_ss_cold` and `sense_fs_cold`, and the last row is the array's own.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Array |
+|---|---|---|---|---|---|---|---|---|
+| Read SNM at 1.4 V, word line at its underdrive level, mean minus 3 sigma, worst corner | at least 70 | 247.23 | mV | sf_hot temp=-20 vdd=1.4, 3sigma of 50 samples | 247.23 | 421.43 | met on the schematic | not in the bench |
+| Write margin (bitline level at which the cell flips) at 1.4 V, mean minus 3 sigma, worst corner | at least 100 | 196.9 | mV | fs_cold temp=85 vdd=1.4, 3sigma of 50 samples | 196.9 | 604.93 | met on the schematic | not in the bench |
+| Read SNM at 1.3 V, mean minus 3 sigma, worst corner | at least 40 | 215.54 | mV | sf_hot temp=-20 vdd=1.3, 3sigma of 50 samples | 215.54 | 394 | met on the schematic (stretch) | not in the bench |
+| Checkerboard and inverse over all 16 words, bits read back correctly, typical corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | extracted |
+| Checkerboard and inverse over all 16 words, bits read back correctly, every corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | extracted |
+| Critical row and column, extracted, write and read both data values (16 bits x 2) | at least 32 | 32 | bits | tt | 32 | 32 | met on the schematic | extracted |
+| Clock edge to latched data at 1.4 V, slow, -20 C, extracted array | at most 8 | 3.839 | ns | ss_cold | 3.839 | 3.839 | met on the schematic | extracted |
+| Array standby current at 1.95 V, fast, 85 C, word lines low | at most 8 | 0.029894 | uA | ff_hot | 0.029894 | 0.029894 | met on the schematic | extracted |
+| Active power of all blocks with the droop stage, 1.8 V, typical, 25 C, one access per 50 ns | at most 200 | 148.01 | uW | tt | 148.01 | 148.01 | met on the schematic | extracted |
+| Real-number model against transistors, access time error | at most 15 |  | % |  |  |  | not measured |  |
+| Self-checking bench of the logic around the macro model, failed checks | at most 0 |  | count |  |  |  | not measured |  |
+| Logic outputs unknown after reset, in Icarus | at most 0 |  | count |  |  |  | not measured |  |
+| Worst setup or hold slack of the routed logic at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| Worst setup or hold slack of the routed logic at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| Violations left by the detailed router of the logic | at most 0 |  | count |  |  |  | not measured |  |
+| Droop at the chosen code at 85 C less its droop at -20 C, at each corner's process and supply | at least 0 | 41.534 | mV | ss_cold | 41.534 | 57.707 | met on the schematic | not in the bench |
+| Sign changes of VWL about its settled level after a 10 uA load step, one overshoot allowed | at most 1 | 1 | count | tt | 1 | 1 | met on the schematic | not in the bench |
+| Static supply current of the droop stage at the chosen code, 1.8 V, typical, 25 C | at most 20 | 14.029 | uA | tt | 14.029 | 14.029 | met on the schematic | not in the bench |
+| Write margin at 1.4 V with VWL held at its lowest level under back-to-back reads, mean minus 3 sigma | at least 100 | 196.65 | mV | fs_cold, 3sigma of 50 samples | 196.65 | 435.23 | met on the schematic | not in the bench |
+| Lowest VDD - VWL while the host supply falls 0.4 V in 10 ns with reads running | at least 0 | 87.465 | mV | sf_hot | 87.465 | 89.251 | met on the schematic | not in the bench |
+| Reads that fail (differential under 100 mV or a flipped cell) during the host supply sag | at most 0 | 0 | count | sf_hot | 0 | 0 | met on the schematic | not in the bench |
+| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1353.8 | mV | ss_cold, 3sigma of 50 samples | 1353.8 | 1435.3 | met on the schematic | not in the bench |
+| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1012.4 | mV | fs_cold, 3sigma of 50 samples | 1012.4 | 1271.6 | met on the schematic | not in the bench |
+| Bitline differential of the far cell 0.3 ns after word line 15 reaches half its level | at least 60 | 602.73 | mV | ss_cold | 602.73 | 1962 | met | extracted |
+
+The run used 331 CPU-min, 60% of it in the sense bench (100 runs of about 2 min on a loaded
+machine), 70 CPU-min in the five pattern runs and 24 CPU-min in the 1000 read-SNM sweeps, so it is bound by CPU
+rather than by its longest run and stays over the 30 min that CI aims at. The two configurations
+ran side by side, and the array's took 2 min.
 
 ## Running it
 
@@ -126,7 +135,8 @@ whole results table is written to `build/signoff/sram16x16/spec/table.md` and th
 ```
 
 `.ci/run` installs what the project uses (make, patch, a Python venv with `tests/requirements.txt`),
-checks for the tools above and then runs `make test`. CI_TIME
+checks for the tools above and then runs `make test`. On 8 cores the whole of it took 43 min 24 s of wall time in the run
+named under Results.
 
 ## Trim code
 
