@@ -393,7 +393,6 @@ print diff_mv offset_mv margin_mv read_ua weak_ua draw_access_mv
 def sense():
     rows, columns, far = WORDS, BITS, BITS - 1
     k = netlist.REPLICA_ON
-    wire_r = WL_RES_OHM
     lines = ["sense path: far cell 3.5 sigma slow in read current, replica timing and one amplifier",
              HEADER.strip(),
              f".param rsource={RSOURCE}  $ host driver impedance",
@@ -421,7 +420,7 @@ def sense():
               "* WORD LINE 15, CELL UNDER TEST AT ITS FAR END"]
     previous = "wl15"
     for c in range(columns):
-        lines += [f"Rwl_{c} {previous} wl_{c} {wire_r}", f"Cwl_{c} wl_{c} 0 {WL_WIRE_FF / columns:.4g}f"]
+        lines += [f"Rwl_{c} {previous} wl_{c} {WL_RES_OHM}", f"Cwl_{c} wl_{c} 0 {WL_WIRE_FF / columns:.4g}f"]
         previous = f"wl_{c}"
     lines += [f"Xrow_{c} vdd vdd wl_{c} vdd 0 sram_cell" for c in range(far)]
     lines += [f"Xcell bl blb wl_{far} vdd 0 sram_cell", "", "* REST OF COLUMN 15"]
@@ -431,7 +430,7 @@ def sense():
               "* DUMMY ROW AND REPLICA COLUMN"]
     previous = "dwl"
     for c in range(columns):
-        lines += [f"Rdwl_{c} {previous} dwl_{c} {wire_r}", f"Cdwl_{c} dwl_{c} 0 {DWL_WIRE_FF / columns:.4g}f"]
+        lines += [f"Rdwl_{c} {previous} dwl_{c} {WL_RES_OHM}", f"Cdwl_{c} dwl_{c} 0 {DWL_WIRE_FF / columns:.4g}f"]
         previous = f"dwl_{c}"
     lines += [f"Xdummy_{c} vdd vdd dwl_{c} vdd 0 sram_cell" for c in range(columns)]
     lines += [f"Xreplica_{r} rbl {f'dwl_{far}' if r < k else '0'} vdd 0 sram_replica_cell" for r in range(rows)]
