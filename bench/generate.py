@@ -480,8 +480,8 @@ def array_read():
              "XMPdriver wl15 rowb vwl vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58",
              "", "* OTHER WORD LINES LOW", "Vlow low_src 0 0"]
     lines += [f"Rwl{r} low_src wl{r} {{rsource}}" for r in range(WORDS - 1)] + ["Rdwl low_src dwl {rsource}"]
-    lines += ["", "* BITLINES", "* Column 15 floats from its precharge level; the others and RBL stay at VDD",
-              "* through a precharge device's resistance."]
+    lines += ["", "* BITLINES", "* Column 15 floats from its precharge level. The others and RBL are held at VDD through",
+              "* 1 kOhm, since they only load the word line."]
     lines += [f"R{line}{c} vdd {line}{c} 1k" for c in range(far) for line in ("bl", "blb")]
     lines += ["Rrbl vdd rbl 1k", "", "* ARRAY",
               "Xarray " + " ".join(f"bl{c}" for c in range(BITS)) + " " + " ".join(f"blb{c}" for c in range(BITS))

@@ -61,8 +61,9 @@ its cells by device name. The sense deck takes its wire loads from the figures a
 2026-12-25: `.ci/run` with an empty HOME and a copy of `../shared` beside the clone, 8 cores,
 43 min 24 s of wall time. It ended SIGNOFF PASS for `sram_array` and SIGNOFF OPEN for
 `sram16x16`, where only the six rows of the parts not built yet (the model, the logic and its
-flow) are open, each in `signoff/pending`. The commits after 2a1ce7c change documents and the
-deck generator's code only, and the decks it writes are unchanged.
+flow) are open, each in `signoff/pending`. The commits after 2a1ce7c change documents,
+comments and the deck generator's code only; the decks differ from that run's in comment lines
+alone.
 
 Every figure comes from transistors. In the Array column, "extracted" marks rows whose benches
 hold the array as extracted from its layout (wiring capacitance, no resistance) with the other
