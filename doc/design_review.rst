@@ -107,8 +107,10 @@ Where the cover is a pending row, the fault is not yet shown closed.
    * - E2
      - The main job ran the benches one after another and took 22 min.
      - slows every design turn
-     - ``make typical`` runs all benches in one ``signoff sim`` call on every core.
-     - Wall time of ``make typical`` stated in the README.
+     - ``make typical`` runs the benches in three ``signoff sim`` calls side by side on every
+       core. The pattern deck takes steps of up to 1 ns between edges, which moved its Q edges by
+       10 ps at most.
+     - Wall time of ``make typical`` stated in the README (10 min 8 s on 8 cores).
    * - E3
      - At ss_cold SAE rises when the low bitline is already near ground, so the sense rows say
        little about the amplifier and part of the access time is spent waiting.
@@ -128,9 +130,11 @@ Where the cover is a pending row, the fault is not yet shown closed.
        about 40 min.
      - breaks the CI time aim of 30 min
      - The two configurations run side by side. The layout fault is aimed at LVS and the circuit
-       fault at the short sag bench.
-     - Wall time of a clean-clone CI run stated in the README: 43 min 24 s on 8 cores for 331
-       CPU-min, of which the sense bench takes 197, so the aim is not met yet.
+       fault at the short sag bench. The sense deck loads SAE with one capacitor of the other 15
+       amplifiers' charge and bisects the offset in six short steps, which cut a run from about
+       2 min to 20 s under load, and the pattern deck takes longer steps between edges.
+     - Wall time of a clean-clone CI run stated in the README. The run of 2a1ce7c took 43 min
+       24 s for 331 CPU-min, 197 of them in the sense bench, before these two changes.
    * - D5
      - LVS of ``sram_array`` takes subcircuits only from listed cells, so a configuration that
        lists the array alone leaves the replica cells undefined, and a cell drawn without taps

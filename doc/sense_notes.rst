@@ -26,7 +26,8 @@ holds:
   an idle write driver;
 - the dummy row, the replica column of 16 cells with k on RWL, the RBL precharge and the replica
   timing block;
-- the amplifier under test, 10 fF on its Q, and the other 15 amplifiers as the load on SAE;
+- the amplifier under test, 10 fF on its Q, and the other 15 amplifiers as a 72 fF load on SAE
+  (below);
 - a probe cell with its bitlines held at VDD and its word line at VWL, used to find the weak point.
 
 The wire loads are the drawn array's wiring capacitance from ``signoff extract
@@ -94,9 +95,9 @@ Amplifier offset
 
 Two zero-volt sources sit between the bitlines and the amplifier's inputs. After the read, the
 address moves to row 14, so the bitlines stay at VDD and SAE fires through the same dummy path
-and timing block. The sources then add plus and minus half a skew, and eight transients bisect
-the skew between -64 and 64 mV (0.5 mV resolution) for the point where the latch changes its
-decision. The offset is therefore measured on the same devices, in the same sample, with the
+and timing block. The sources then add plus and minus half a skew, and six transients bisect
+the skew between -64 and 64 mV (2 mV resolution) for the point where the latch changes its
+decision. Each of them ends 0.4 ns after SAE, when the latch has parted. The offset is therefore measured on the same devices, in the same sample, with the
 same SAE edge as the read.
 
 Results
@@ -151,6 +152,41 @@ the datasheet's timing notes will carry the same figures.
 These times come from ``signoff sim signoff/sram16x16.toml access --corner ss_cold`` on
 2026-12-25, rerun from its run folder with one ``wrdata`` line added for BL15, BLB15, SAE and WL15.
 
+SAE load and run time
+~~~~~~~~~~~~~~~~~~~~~
+
+With 15 full amplifiers as the SAE load and eight bisection steps to the end of Q, a run took
+73 s of one core on an idle machine and about 2 min under CI's load, so the two rows cost 197
+CPU-min of the 331 in the CI run of 2a1ce7c. The deck now puts the other 15 amplifiers on SAE as
+one 72 fF capacitor, bisects the offset in six steps, ends each offset transient 0.4 ns after SAE
+with steps of up to 50 ps, and solves with KLU. The 72 fF is the charge that 15 idle amplifiers
+draw from an ideal 0.2 ns SAE edge up to half swing, divided by half the swing, from a one-off
+deck of 15 ``sense_amp`` instances:
+
+========= ============== ===============
+Corner    To half swing  Full swing
+          (fF)           (fF)
+========= ============== ===============
+ss_cold   71.6           81.0
+fs_cold   75.1           83.3
+tt        80.7           88.5
+========= ============== ===============
+
+At fs_cold and tt the capacitor is lighter than the amplifiers, so SAE fires a little early and the
+differential is smaller, never larger. Four fixed-seed samples a corner, run with both decks
+(``signoff sim signoff/sram16x16.toml sense --corner C --samples 4``, the older deck from commit
+255939b), differ by:
+
+========= ================ ================ ================ ================
+Corner    SAE (ps)         Diff (mV)        Offset (mV)      Margin (mV)
+========= ================ ================ ================ ================
+ss_cold   +0.2 to +0.4     +0.1 to +0.3     -0.75 to +0.75   -0.7 to +0.9
+fs_cold   -2.7 to -2.5     -5.1 to -4.6     -0.75 to +1.25   -6.4 to -4.2
+========= ================ ================ ================ ================
+
+A run now takes about 20 s of one core with all eight cores busy (eight samples in 22.7 s of wall
+time).
+
 Caveats
 ~~~~~~~
 
@@ -160,6 +196,6 @@ Caveats
   cell at 30.7 and 26.5 uA, so the sense margin caps no droop in the planned 50 to 250 mV range.
 - Only a 0 is read. The amplifier and the weak cell are symmetric, and the sign of the offset is
   drawn at random, so the 50 samples already cover an offset against either value.
-- One run takes one to one and a half minutes of one core (seven full transients and five operating points,
-  with 15 amplifiers as the SAE load), so the two rows cost 100 to 150 CPU minutes. Without those
-  15 load amplifiers a run took 22 s instead of 60 s.
+- The SAE load is a linear capacitor, so it leaves out the load amplifiers' own mismatch and the
+  shape of their gate charge above half swing. Neither reaches the differential at SAE's half
+  swing, which is what the row reads.

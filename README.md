@@ -117,10 +117,10 @@ mismatch benches (read SNM, write margin and sense) with 10 fixed-seed samples w
 50 (`make typical SAMPLES=50` takes 50 here too), and the array's own bench. It judges each row at
 tt whatever corners the row is signed at, and prints one results table, `build/typical.md`. A row's text names the corner at which it is signed off; in this table its
 Where column says tt, the corner it was run at. `make typical` took
-12 min 51 s of wall time on 8 cores on 2026-12-25, of which the pattern run at tt took 12 min
-43 s beside the other runs, so the main job takes as long as its longest run. That is a little over
-the 12 min we aim at. A pattern deck at a 16 ns period (one-off, not committed) still took 12 min at
-tt beside three other pattern runs, so the period stays at 20 ns.
+10 min 8 s of wall time on 8 cores on 2026-12-25 (commit after 255939b with the sense and pattern
+decks of this README), about as long as its longest run, the pattern at tt. The pattern deck
+takes steps of up to 1 ns between edges, which cut its run by a third and moved no Q edge by more
+than 10 ps against 0.2 ns steps (a one-off pair of runs at tt from the same run folder).
 
 ```
 make typical
