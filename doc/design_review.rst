@@ -133,8 +133,9 @@ Where the cover is a pending row, the fault is not yet shown closed.
        fault at the short sag bench. The sense deck loads SAE with one capacitor of the other 15
        amplifiers' charge and bisects the offset in six short steps, which cut a run from about
        2 min to 20 s under load, and the pattern deck takes longer steps between edges.
-     - Wall time of a clean-clone CI run stated in the README. The run of 2a1ce7c took 43 min
-       24 s for 331 CPU-min, 197 of them in the sense bench, before these two changes.
+     - Wall time of a clean-clone CI run stated in the README: 24 min 37 s on 8 cores for
+       d38230a, against 43 min 24 s for 2a1ce7c before these two changes (331 CPU-min, 197 of
+       them in the sense bench).
    * - D5
      - LVS of ``sram_array`` takes subcircuits only from listed cells, so a configuration that
        lists the array alone leaves the replica cells undefined, and a cell drawn without taps

@@ -185,7 +185,9 @@ fs_cold   -2.7 to -2.5     -5.1 to -4.6     -0.75 to +1.25   -6.4 to -4.2
 ========= ================ ================ ================ ================
 
 A run now takes about 20 s of one core with all eight cores busy (eight samples in 22.7 s of wall
-time).
+time). The CI run of d38230a (2026-12-25, 50 samples a corner) gave a mean minus 3 sigma of
+1354.3 mV at ss_cold and 1006.9 mV at fs_cold, against 1353.8 and 1012.4 mV with the 15
+amplifiers in the run of 2a1ce7c.
 
 Caveats
 ~~~~~~~

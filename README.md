@@ -57,13 +57,11 @@ its cells by device name. The sense deck takes its wire loads from the figures a
 
 ## Results
 
-`spec/table.md` of both configurations from the CI run on a clean clone of commit 2a1ce7c,
+`spec/table.md` of both configurations from the CI run on a clean clone of commit d38230a,
 2026-12-25: `.ci/run` with an empty HOME and a copy of `../shared` beside the clone, 8 cores,
-43 min 24 s of wall time. It ended SIGNOFF PASS for `sram_array` and SIGNOFF OPEN for
+24 min 37 s of wall time. It ended SIGNOFF PASS for `sram_array` and SIGNOFF OPEN for
 `sram16x16`, where only the six rows of the parts not built yet (the model, the logic and its
-flow) are open, each in `signoff/pending`. The commits after 2a1ce7c change documents,
-comments and the deck generator's code only; the decks differ from that run's in comment lines
-alone.
+flow) are open, each in `signoff/pending`.
 
 Every figure comes from transistors. In the Array column, "extracted" marks rows whose benches
 hold the array as extracted from its layout (wiring capacitance, no resistance) with the other
@@ -95,14 +93,15 @@ two sense rows are `sense_ss_cold` and `sense_fs_cold`, and the last row is the 
 | Write margin at 1.4 V with VWL held at its lowest level under back-to-back reads, mean minus 3 sigma | at least 100 | 196.65 | mV | fs_cold, 3sigma of 50 samples | 196.65 | 435.23 | met on the schematic | not in the bench |
 | Lowest VDD - VWL while the host supply falls 0.4 V in 10 ns with reads running | at least 0 | 87.465 | mV | sf_hot | 87.465 | 89.251 | met on the schematic | not in the bench |
 | Reads that fail (differential under 100 mV or a flipped cell) during the host supply sag | at most 0 | 0 | count | sf_hot | 0 | 0 | met on the schematic | not in the bench |
-| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1353.8 | mV | ss_cold, 3sigma of 50 samples | 1353.8 | 1435.3 | met on the schematic | not in the bench |
-| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1012.4 | mV | fs_cold, 3sigma of 50 samples | 1012.4 | 1271.6 | met on the schematic | not in the bench |
+| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1354.3 | mV | ss_cold, 3sigma of 50 samples | 1354.3 | 1435.3 | met on the schematic | not in the bench |
+| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1006.9 | mV | fs_cold, 3sigma of 50 samples | 1006.9 | 1266.9 | met on the schematic | not in the bench |
 | Bitline differential of the far cell 0.3 ns after word line 15 reaches half its level | at least 60 | 602.73 | mV | ss_cold | 602.73 | 1962 | met | extracted |
 
-The run used 331 CPU-min, 60% of it in the sense bench (100 runs of about 2 min on a loaded
-machine), 70 CPU-min in the five pattern runs and 24 CPU-min in the 1000 read-SNM sweeps, so it is bound by CPU
-rather than by its longest run and stays over the 30 min that CI aims at. The two configurations
-ran side by side, and the array's took 2 min.
+The sense bench was the largest share of CI (197 of 331 CPU-min in the run of 2a1ce7c, which
+took 43 min 24 s). Its deck now loads SAE with one capacitor that draws the other 15 amplifiers'
+charge and bisects the offset in six short steps, so a run takes about 20 s under load
+(`doc/sense_notes.rst`), and the pattern deck takes steps of up to 1 ns between edges. The two
+configurations run side by side, and the array's took 2 min.
 
 ## Running it
 
@@ -117,8 +116,8 @@ mismatch benches (read SNM, write margin and sense) with 10 fixed-seed samples w
 50 (`make typical SAMPLES=50` takes 50 here too), and the array's own bench. It judges each row at
 tt whatever corners the row is signed at, and prints one results table, `build/typical.md`. A row's text names the corner at which it is signed off; in this table its
 Where column says tt, the corner it was run at. `make typical` took
-10 min 8 s of wall time on 8 cores on 2026-12-25 (commit after 255939b with the sense and pattern
-decks of this README), about as long as its longest run, the pattern at tt. The pattern deck
+10 min 8 s of wall time on 8 cores on 2026-12-25 (the decks of commit d38230a), about
+as long as its longest run, the pattern at tt. The pattern deck
 takes steps of up to 1 ns between edges, which cut its run by a third and moved no Q edge by more
 than 10 ps against 0.2 ns steps (a one-off pair of runs at tt from the same run folder).
 
@@ -136,7 +135,7 @@ whole results table is written to `build/signoff/sram16x16/spec/table.md` and th
 ```
 
 `.ci/run` installs what the project uses (make, patch, a Python venv with `tests/requirements.txt`),
-checks for the tools above and then runs `make test`. On 8 cores the whole of it took 43 min 24 s of wall time in the run
+checks for the tools above and then runs `make test`. On 8 cores the whole of it took 24 min 37 s of wall time in the run
 named under Results.
 
 ## Trim code
