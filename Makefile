@@ -5,8 +5,13 @@ MISMATCH_BENCHES := read_snm write_margin write_margin_dip sense
 PYTHON ?= python3
 SAMPLES ?= 10
 PYTHON_EXE ?= /opt/eda/bin/python3
+PLOT_VENV := build/plotvenv
+DATASHEET := build/datasheet
+DATASHEET_SAMPLES := 50
+TEMPERATURES := -20,0,25,55,85
+ACCESS_CSV ?= build/model/access_supply.csv
 
-.PHONY: typical test unit signoff generate layout pictures
+.PHONY: typical test unit signoff generate layout pictures model-params model-sweep datasheet-plots
 
 # BENCHES AT THE TYPICAL CORNER, THREE SIM CALLS SIDE BY SIDE, THEN ONE RESULTS TABLE
 # The mismatch benches take SAMPLES fixed-seed samples here; signoff run takes each row's own count.
@@ -57,3 +62,46 @@ layout:
 # PICTURES OF THE ARRAY AND ONE CELL FOR doc/
 pictures: layout
 	$(PYTHON_EXE) layout/render.py
+
+# MODEL PARAMETERS AT EVERY CORNER (model/corners/), FROM THE MODEL BENCH'S BLOCK RUNS
+CORNERS := tt ss_cold ff_hot sf_hot fs_cold
+model-params: layout
+	@mkdir -p build/model; pids=""; \
+	for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/model/$$corner \
+			> build/model/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(CORNERS); do \
+		cp build/model/$$corner/spec/model/$$corner/sram16x16_corner.svh model/corners/$$corner.svh || status=1; \
+		grep -h "^model\|^row" build/model/$$corner.log; \
+	done; \
+	exit $$status
+
+# ACCESS TIME AGAINST SUPPLY, 1.3 TO 1.95 V, FROM THE MODEL AT EVERY CORNER
+model-sweep:
+	$(PYTHON) model/sweep.py build/model/access_supply.csv
+
+# DATASHEET CURVES IN doc/, FROM RUNS IN build/datasheet
+# Butterflies and margins are taken at the worst points of the read_snm and write_margin rows.
+# The margin calls may exit 1 because a code other than the chosen one misses its row, which is
+# what the curve shows, so they stop make only on another status. plots.py then fails on any
+# point that has no figure.
+datasheet-plots: layout $(PLOT_VENV)/installed
+	rm -rf $(DATASHEET)
+	signoff sim $(CONFIG) read_snm --corner sf_hot --at vdd=1.4 --at temp=-20 --at code1=0,1 --at code0=0 \
+		--samples 0 -j 2 --out $(DATASHEET)/butterfly
+	signoff sim $(CONFIG) read_snm --corner sf_hot --at vdd=1.4 --at temp=-20 --at code1=0,1 --at code0=0,1 \
+		--samples $(DATASHEET_SAMPLES) -j 2 --out $(DATASHEET)/read_snm || test $$? -eq 1
+	signoff sim $(CONFIG) write_margin --corner fs_cold --at vdd=1.4 --at temp=85 --at code1=0,1 --at code0=0,1 \
+		--samples $(DATASHEET_SAMPLES) -j 2 --out $(DATASHEET)/write_margin || test $$? -eq 1
+	signoff sim $(CONFIG) droop --corner ss_cold,ff_hot --at vdd=1.4 --at temp=$(TEMPERATURES) \
+		-j 2 --out $(DATASHEET)/droop_1v4
+	signoff sim $(CONFIG) droop --corner tt --at vdd=1.8 --at temp=$(TEMPERATURES) -j 2 --out $(DATASHEET)/droop_1v8
+	$(PLOT_VENV)/bin/python doc/plots.py --runs $(DATASHEET) --samples $(DATASHEET_SAMPLES) \
+		--access $(ACCESS_CSV) --out doc
+
+$(PLOT_VENV)/installed: doc/requirements.txt
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install -q --disable-pip-version-check -r doc/requirements.txt
+	touch $@

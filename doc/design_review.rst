@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design by readers who had no part in it, working concrete cases
 through it from single-device operating points and hand calculation. A second review of the plan
 added the cases C1 to C3. A review of the first cut as built added E1 to E3, and a review of the
-plan for the drawn array, the model and the logic added D1 to D5, of which D2 and D3 concern the
-model and the logic and are entered with them. The table keeps each fault found, the fix taken and what covers it now.
+plan for the drawn array, the model and the logic added D1 to D5. The table keeps each fault found, the fix taken and what covers it now.
 Where the cover is a pending row, the fault is not yet shown closed.
 
 .. list-table::
@@ -125,6 +124,26 @@ Where the cover is a pending row, the fault is not yet shown closed.
        configurations, and the sense deck takes its wire loads from the extracted array.
      - ``sense_ss_cold`` and ``sense_fs_cold`` in CI with the array drawn. The sense notes give
        the extracted loads against the old estimates.
+   * - D2
+     - A slip in the timing path moves the model's parameters and the transistor reference
+       together, since both come from the same netlists, so ``model_access`` cannot catch it, and
+       the rows that the parameters feed have wide slack (an SAE driver at a tenth of its width
+       adds about 1.7 ns and fails nothing).
+     - hides slips in the timing path
+     - Own rows at ss_cold on the model's three stage delays, from the access budget: clock edge
+       to the far word line at most 2.3 ns, word line to SAE at most 1.0 ns, SAE to Q at most
+       1.2 ns.
+     - Rows ``stage_clk_wl``, ``stage_wl_sae`` and ``stage_sae_q``. The planted fault
+       ``tests/faults/sae_buffer_last_stage_tenth.patch`` fails ``stage_wl_sae``.
+   * - D3
+     - A BIST whose address counter stops at 14, or whose compare skips bit 15, still passes a
+       bench that forces one stuck cell at word 5 and one at word 10.
+     - hides a failure
+     - The logic bench forces a stuck-at-0 cell at word i, bit i and a stuck-at-1 cell at word i,
+       bit 15 - i, for every i, so every word and every bit is covered, and each run must report
+       fail at its own address.
+     - ``logic_bench`` (33 Icarus runs, ``logic.failures``). The planted fault
+       ``tests/faults/bist_address_stops_at_14.patch`` fails it.
    * - D4
      - The drawn array, its own configuration and the faults would take CI from about 25 min to
        about 40 min.
