@@ -108,7 +108,8 @@ Where the cover is a pending row, the fault is not yet shown closed.
      - slows every design turn
      - ``make typical`` runs the benches in three ``signoff sim`` calls side by side on every
        core. The pattern deck takes steps of up to 1 ns between edges, which moved its Q edges by
-       10 ps at most.
+       10 ps at most at tt and up to 105 ps at ss_cold, far inside the 16 ns before its sample
+       points.
      - Wall time of ``make typical`` stated in the README (10 min 8 s on 8 cores).
    * - E3
      - At ss_cold SAE rises when the low bitline is already near ground, so the sense rows say

@@ -118,8 +118,10 @@ tt whatever corners the row is signed at, and prints one results table, `build/t
 Where column says tt, the corner it was run at. `make typical` took
 10 min 8 s of wall time on 8 cores on 2026-12-25 (the decks of commit d38230a), about
 as long as its longest run, the pattern at tt. The pattern deck
-takes steps of up to 1 ns between edges, which cut its run by a third and moved no Q edge by more
-than 10 ps against 0.2 ns steps (a one-off pair of runs at tt from the same run folder).
+takes steps of up to 1 ns between edges, which cut its run by a third. Against 0.2 ns steps it
+moved the Q edges by 10 ps at most at tt and by -12 to +105 ps at ss_cold (one-off pairs of runs
+from the same run folders, 32 edges each). The pattern row counts bits sampled 0.3 ns before the
+next edge, some 16 ns after Q settles, and no timing figure is taken from that deck.
 
 ```
 make typical

@@ -10,4 +10,13 @@ Hand-written run folders in the format that ngspice's `wrdata` writes with `wr_v
 | `write_margin_sides` | `write_margin.py` | q flips as BL passes 0.45 V, qb as BLB passes 0.30 V | 300 mV |
 | `access_reads` | `access.py` | clock at 2.0 ns, q at 5.2 ns (read 1) and 4.5 ns (read 0) | 3.2 ns |
 
+The flow's cases are cut from the logs and reports of the stock flow on `sram16x16_bist`, with the
+run folder renamed. `flow_stuck` comes from an early floorplan whose power stripes crowded the
+pins. The tests make their missing, garbled and contradictory variants from them:
+
+| Folder | Holds | Answer |
+|---|---|---|
+| `flow_routed` | `timing_slow.log` and `timing_fast.log` of one run, router log that ends clean after 27 violations at the first pass, empty DRC report | slow 0.684 ns (setup), fast 0.268 ns (hold), 0 violations |
+| `flow_stuck` | router log that stops at its iteration limit with 6 and then 4 violations, DRC report listing 4 | 4 violations |
+
 The other test inputs are computed in the tests themselves from the formulas beside them.
