@@ -1,6 +1,6 @@
 CONFIG := signoff/sram16x16.toml
 ARRAY_CONFIG := signoff/sram_array.toml
-BENCHES := pattern critical access power standby droop sag
+BENCHES := pattern critical access power standby droop sag model logic flow
 MISMATCH_BENCHES := read_snm write_margin write_margin_dip sense
 PYTHON ?= python3
 SAMPLES ?= 10

@@ -179,3 +179,31 @@ time points from 14,862 to 8,280 at tt.
 tt. A one-off pattern deck at a 16 ns period read 512 bits at tt, ss_cold, fs_cold and sf_hot but
 still took 12 min at tt beside the other three, so the 20 ns period was kept and the main job
 stays a little over its 12 min aim.
+
+Model stages off by a quarter nanosecond with long steps
+--------------------------------------------------------
+
+A trial of the model's stages deck with steps of up to 0.2 ns between edges, to save time, gave
+2.19 ns from the clock to word line 15 on the second read at ss_cold, against 1.95 ns with 20 ps
+steps, while the first read moved by 37 ps. The truncation-error control let the steps grow across
+the write before that read. Fix: the deck keeps 20 ps steps and saves its time with a 12 ns period,
+an early first edge and the 72 fF SAE load of the sense deck instead of 15 amplifiers. Against the
+20 ns deck with 15 amplifiers the stages moved by 7 ps at most at ss_cold, and a run took 134 s
+instead of 282 s (one-off runs from the same run folder, 2026-12-25).
+
+The model first underestimated the macro by 8% at ss_cold, since its deck loaded PCHB, WREN and the
+data latches with one column only. PCHB gates WLEN through the precharge release, so a light PCHB
+let the word line rise 0.18 ns early. Fix: the deck holds the precharge and write driver of all 16
+columns on their bitline wire. The clock-to-word-line stage then read 1.950 ns against the macro's
+1.975 ns.
+
+The flow of the BIST
+--------------------
+
+The first runs of the stock flow left four met3 spacing violations that ten router iterations did
+not clear, because a power stripe's via stack sat at the core edge beside the pins with
+utilisation-based sizing. Fix: a fixed 81 by 82 um core with 13.6 um from each stripe to the edge.
+The Q compare then missed setup by 0.23 ns at the slow Liberty corner, because synthesis maps at
+the typical corner, where OR3, OR4, O41A and A2111O look cheap, and at 1.4 V and -40 C their stacks
+take 2 to 4 ns. Fix: those cells are kept out of synthesis. The flow also buffered the ports with
+a delay cell that cost up to 1.7 ns on the host inputs, so the port buffers are named as buf_2.

@@ -43,7 +43,7 @@ It reads a 0, writes a 1 and reads it at a 12 ns period, first at the corner's s
 the other end of the range, and prints VDD - VWL at each code.
 
 ``model/bench.py`` is the ``model`` command bench of ``signoff/sram16x16.toml``. At each corner it
-runs that deck and ``bench/model_reference.sp`` side by side through signoff's header and cells
+runs that deck and then ``bench/model_reference.sp`` through signoff's header and cells
 (the reference holds the macro with the extracted array and reads a 1 and a 0 from the far word
 and column), writes the corner's parameters to ``sram16x16_corner.svh`` in its run folder,
 compiles the model with ``model/access_tb.sv`` in Icarus, and prints the model's access time, the

@@ -122,11 +122,12 @@ def main():
     except KeyError as missing:
         raise BenchError(f"signoff's environment lacks {missing}") from None
 
-    # BLOCK RUNS AND THE MACRO'S OWN ACCESS, SIDE BY SIDE
+    # BLOCK RUNS, THEN THE MACRO'S OWN ACCESS
+    # One after the other: signoff gives each bench run one core, and a macro run holds about 3 GB.
     stages_folder, reference_folder = folder / "stages", folder / "reference"
     stages = start_spice(stages_folder, spice_deck(STAGES_DECK, header, netlist))
-    reference = start_spice(reference_folder, spice_deck(REFERENCE_DECK, header, netlist))
     stage_values = printed_values(finish_spice(stages, stages_folder), "stages deck")
+    reference = start_spice(reference_folder, spice_deck(REFERENCE_DECK, header, netlist))
     finish_spice(reference, reference_folder)
     measured = printed_values(run([sys.executable, str(ROOT / "measure" / "access.py"), str(reference_folder)],
                                   folder, "measure/access.py"), "measure/access.py")
