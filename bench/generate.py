@@ -229,19 +229,27 @@ def access():
     body = control_start(stimulus, vectors)
     body += ["set wr_singlescale", "set wr_vecnames"]
     windows = [("read0", 3), ("read1", 5)]
+    cut, write = read_windows(stimulus, windows)
+    body += cut + critical_prints(stimulus, windows) + write
+    return deck("sram16x16 access: far word, column 15, both values", stimulus, body)
+
+
+def read_windows(stimulus, windows):
+    """Lines that cut CLK and Q15 around each read, and lines that write each cut to
+    access_NAME.dat for measure/access.py."""
+    cut = []
     for name, k in windows:
         first = index(stimulus.edge(k) - 0.25 * stimulus.period)
         last = index(stimulus.edge(k) + 0.95 * stimulus.period)
-        body += [f"let time_{name} = time[{first},{last}]", f"let clk_{name} = v(clk)[{first},{last}]",
-                 f"let q_{name} = v(q15)[{first},{last}]"]
-    body += critical_prints(stimulus, windows)
+        cut += [f"let time_{name} = time[{first},{last}]", f"let clk_{name} = v(clk)[{first},{last}]",
+                f"let q_{name} = v(q15)[{first},{last}]"]
 
     # Each window goes to a plot of its own, so that its scale can be called time
-    body += ["set waveforms = $curplot"]
+    write = ["set waveforms = $curplot"]
     for name, _ in windows:
-        body += ["setplot new", f"let time = {{$waveforms}}.time_{name}", f"let clk = {{$waveforms}}.clk_{name}",
-                 f"let q = {{$waveforms}}.q_{name}", "setscale time", f"wrdata access_{name}.dat clk q"]
-    return deck("sram16x16 access: far word, column 15, both values", stimulus, body)
+        write += ["setplot new", f"let time = {{$waveforms}}.time_{name}", f"let clk = {{$waveforms}}.clk_{name}",
+                  f"let q = {{$waveforms}}.q_{name}", "setscale time", f"wrdata access_{name}.dat clk q"]
+    return cut, write
 
 
 def model_reference():
@@ -251,16 +259,8 @@ def model_reference():
     stimulus = Stimulus(cycles, MODEL_PERIOD_NS, first_edge_ns=MODEL_FIRST_EDGE_NS)
     vectors = ["v(vdd)", "v(clk)", "v(q15)"]
     body = control_start(stimulus, vectors) + ["set wr_singlescale", "set wr_vecnames"]
-    windows = [("read1", 1), ("read0", 3)]
-    for name, k in windows:
-        first = index(stimulus.edge(k) - 0.25 * stimulus.period)
-        last = index(stimulus.edge(k) + 0.95 * stimulus.period)
-        body += [f"let time_{name} = time[{first},{last}]", f"let clk_{name} = v(clk)[{first},{last}]",
-                 f"let q_{name} = v(q15)[{first},{last}]"]
-    body += ["set waveforms = $curplot"]
-    for name, _ in windows:
-        body += ["setplot new", f"let time = {{$waveforms}}.time_{name}", f"let clk = {{$waveforms}}.clk_{name}",
-                 f"let q = {{$waveforms}}.q_{name}", "setscale time", f"wrdata access_{name}.dat clk q"]
+    cut, write = read_windows(stimulus, [("read1", 1), ("read0", 3)])
+    body += cut + write
     text = deck("sram16x16 model reference: far word, column 15, one read of each value", stimulus, body)
     start = ".ic v(xdut.xsense15.qi)=0 v(xdut.xsense15.qn)={vdd}  $ Q15 starts low\n"
     return text.replace("\n.options klu\n", "\n" + start + ".options klu\n", 1)

@@ -55,6 +55,27 @@ The macro configuration simulates the extracted array wherever a deck holds it. 
 schematic there, because LVS takes the array's subcircuits from them and the sense deck alters
 its cells by device name. The sense deck takes its wire loads from the figures above.
 
+## Model, logic and flow
+
+`model/sram16x16.sv` is a real-number SystemVerilog model of the macro with its pins and the
+supply as a `real`. Its access time is the sum of three stages (clock to the far word line, word
+line to SAE, SAE to Q), each scaling with the supply through a knee voltage, and its parameters
+come from block runs of the read path at each corner (`doc/model_notes.rst`). The `model` bench
+runs those blocks and the macro's own read at every corner in CI and compares the two access
+times. `make model-params` copies the five parameter files to `model/corners/`, and
+`make model-sweep` gives access time against supply from 1.3 to 1.95 V.
+
+`rtl/sram16x16_bist.sv` is a synthesisable BIST collar that runs March C- and the checkerboard
+pair over the 16 words through the macro's pins, from registers on the falling edge of CLK, and
+reports `done`, `fail` and the first failing address. The `logic` bench runs it in Icarus around
+the model: a clean run and 32 runs with a stuck cell at word i, bit i (stuck at 0) and at word i,
+bit 15 - i (stuck at 1), each of which must report its own address, and a reset test that counts
+unknown outputs. `flow/run.py` takes the collar through the stock OpenROAD flow on sky130hd with
+the slow (ss, 1.4 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, a 5% derate and the macro's
+setup, hold and access time as its I/O constraints (`flow/constraint.sdc`).
+
+The datasheet is `doc/datasheet.rst`.
+
 ## Results
 
 `spec/table.md` of both configurations from the CI run on a clean clone of commit d38230a,
@@ -106,18 +127,21 @@ configurations run side by side, and the array's took 2 min.
 ## Running it
 
 The project needs the sign-off tool `signoff` (installed on this machine, `signoff help`) with
-ngspice 45, Magic, Netgen, KLayout and its Python module (`$PYTHON_EXE`), and the SKY130 kit
-under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
+ngspice 45, Magic, Netgen, KLayout and its Python module (`$PYTHON_EXE`), Icarus Verilog, Yosys
+and OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item stands in `signoff/pending`.
 
 On a fresh machine, the main job draws the array and runs every bench at the typical corner in
-three `signoff sim` calls side by side on eight cores: the macro's benches without mismatch, its
-mismatch benches (read SNM, write margin and sense) with 10 fixed-seed samples where the rows take
-50 (`make typical SAMPLES=50` takes 50 here too), and the array's own bench. It judges each row at
+three `signoff sim` calls side by side on eight cores: the macro's benches without mismatch with
+the model, logic and flow benches, its mismatch benches (read SNM, write margin and sense) with 10
+fixed-seed samples where the rows take 50 (`make typical SAMPLES=50` takes 50 here too), and the
+array's own bench. It judges each row at
 tt whatever corners the row is signed at, and prints one results table, `build/typical.md`. A row's text names the corner at which it is signed off; in this table its
 Where column says tt, the corner it was run at. `make typical` took
-10 min 8 s of wall time on 8 cores on 2026-12-25 (the decks of commit d38230a), about
-as long as its longest run, the pattern at tt. The pattern deck
+11 min 8 s of wall time on 8 cores on 2026-12-25 (commit e2e28b3, except that the model bench
+still ran its two decks side by side, and with a characterisation run using three more cores
+beside it), about as long as its longest run, the pattern at tt. Without
+the model, logic and flow benches and on an idle machine it took 10 min 8 s (commit d38230a). The pattern deck
 takes steps of up to 1 ns between edges, which cut its run by a third. Against 0.2 ns steps it
 moved the Q edges by 10 ps at most at tt and by -12 to +105 ps at ss_cold (one-off pairs of runs
 from the same run folders, 32 edges each). The pattern row counts bits sampled 0.3 ns before the
@@ -142,17 +166,31 @@ named under Results.
 
 ## Trim code
 
-The first cut uses TRIM1 = 1, TRIM0 = 0 (code 10). The search over code, cell ratio and pull-up
-ratio is not closed yet.
+The macro runs at TRIM1 = 1, TRIM0 = 0 (code 10) at every corner. With the cell as drawn, both
+margin rows hold at all four codes at their worst points, and code 10 sits where both keep more
+than twice their limits (`doc/assist_notes.rst`, `doc/margins_trim.png`).
+
+## Other make targets
+
+| Target | Does |
+|---|---|
+| `make model-params` | runs the model bench at every corner and copies the parameter files to `model/corners/` |
+| `make model-sweep` | access time against supply from the model, `build/model/access_supply.csv` |
+| `make datasheet-plots` | the datasheet's curves in `doc/`, with matplotlib in `build/plotvenv` |
+| `make timing-char` | setup, hold and shortest clock-high phase of the macro at ss_cold and ff_hot |
+| `make pictures` | the pictures of the drawn array and one cell |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | one block a file; `generate.py` types out the array, the decoder and the top level |
-| `bench/` | one ngspice deck a bench; `generate.py` types out the macro-level decks and the array bench |
+| `bench/` | one ngspice deck a bench; `generate.py` types out the macro-level decks, the model's decks and the array bench; `logic/` and `logic.py` hold the Icarus benches of the collar |
 | `measure/` | read SNM, write margin and access time from the benches' waveforms |
 | `layout/` | the array's klayout.db script and the renderer of its pictures (`make pictures`) |
 | `tests/` | tests of the measurements, the netlists' rules, the generators and the layout script; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the macro's and the array's configurations, the locked limits' copy and the pending list; `crossings/` holds the corners run outside CI |
-| `doc/` | design review table, design notes, assist, sense and crossing notes, and the array's pictures |
+| `model/` | the real-number model, its bench, the supply sweep and the parameter files of each corner |
+| `rtl/` | the BIST collar |
+| `flow/` | the stock-flow configuration, constraints and script of the collar |
+| `doc/` | datasheet, design review table, design notes, assist, sense, model and crossing notes, curves and the array's pictures |
