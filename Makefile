@@ -1,5 +1,7 @@
 CONFIG := signoff/sram16x16.toml
 ARRAY_CONFIG := signoff/sram_array.toml
+TIMING_CONFIG := signoff/characterise/sram16x16_timing.toml
+TIMING_CORNERS := ss_cold ff_hot
 BENCHES := pattern critical access power standby droop sag model logic flow
 MISMATCH_BENCHES := read_snm write_margin write_margin_dip sense
 PYTHON ?= python3
@@ -11,7 +13,7 @@ DATASHEET_SAMPLES := 50
 TEMPERATURES := -20,0,25,55,85
 ACCESS_CSV ?= build/model/access_supply.csv
 
-.PHONY: typical test unit signoff generate layout pictures model-params model-sweep datasheet-plots
+.PHONY: typical test unit signoff generate layout pictures model-params model-sweep datasheet-plots timing-char
 
 # BENCHES AT THE TYPICAL CORNER, THREE SIM CALLS SIDE BY SIDE, THEN ONE RESULTS TABLE
 # The mismatch benches take SAMPLES fixed-seed samples here; signoff run takes each row's own count.
@@ -49,6 +51,23 @@ signoff: layout
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for log in $$logs; do echo "== $$log"; cat $$log; done; \
+	exit $$status
+
+# SETUP, HOLD AND SHORTEST CLOCK-HIGH PHASE, ONE SIM CALL PER CORNER SIDE BY SIDE
+# A search whose bracket ends hold no change prints no figure, and the missing figure fails the target.
+timing-char: layout
+	@mkdir -p build/timing; pids=""; \
+	for corner in $(TIMING_CORNERS); do \
+		signoff sim $(TIMING_CONFIG) setup_hold --corner $$corner -j 1 --out build/timing/$$corner \
+			> build/timing/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(TIMING_CORNERS); do \
+		echo "== $$corner"; cat build/timing/$$corner.log; \
+		for figure in setup_ns hold_ns min_high_ns; do \
+			grep -q "$$figure=" build/timing/$$corner.log || { echo "no $$figure at $$corner"; status=1; }; \
+		done; \
+	done; \
 	exit $$status
 
 generate:

@@ -1,8 +1,11 @@
 current_design sram16x16_bist
 
 # MACRO FIGURES
-set macro_setup 0.5        ;# CEN, WEN, A, D setup before the macro's rising CLK (ns)
-set macro_hold 0.3         ;# CEN, WEN, A, D hold after the macro's rising CLK (ns)
+# From the transistor-level macro with the extracted array (doc/timing_notes.rst, make timing-char
+# and the access row): setup -0.20 ns at ss_cold and -0.10 ns at ff_hot, taken as 0; hold 0.45 ns
+# at ss_cold; access 3.84 ns at ss_cold; the fastest read 1.30 ns at ff_hot (model bench), taken as 1.0.
+set macro_setup 0.0        ;# CEN, WEN, A, D setup before the macro's rising CLK (ns)
+set macro_hold 0.45        ;# CEN, WEN, A, D hold after the macro's rising CLK (ns)
 set macro_access_max 3.84  ;# rising CLK to Q valid, longest, slow corner (ns)
 set macro_access_min 1.0   ;# rising CLK to Q moving, shortest, fast corner (ns)
 
@@ -26,8 +29,8 @@ set_load $port_load [all_outputs]
 # MACRO PINS
 # Every macro pin is referenced to the rising edge of clk at the port, where the macro takes its
 # clock. CEN, WEN, A and D leave falling-edge registers at 10 ns and the macro latches them at
-# 20 ns, so setup leaves 10 - 0.5 = 9.5 ns. They must hold 0.3 ns past the rising edge at 0 ns
-# (and at 20 ns), which leaves 10 - 0.3 = 9.7 ns for hold. Q is valid 3.84 ns after the rising
+# 20 ns, so setup leaves 10 - 0.0 = 10 ns. They must hold 0.45 ns past the rising edge at 0 ns
+# (and at 20 ns), which leaves 10 - 0.45 = 9.55 ns for hold. Q is valid 3.84 ns after the rising
 # edge at 0 ns and is captured at 10 ns, so setup leaves 10 - 3.84 = 6.16 ns. The next read moves
 # Q at 21 ns at the earliest, 11 ns after that capture. Both corners take both access times, which
 # is pessimistic at each.
