@@ -1,0 +1,317 @@
+sram16x16 datasheet
+===================
+
+``sram16x16`` is a synchronous single-port SRAM of 16 words by 16 bits on SKY130, built from the
+kit's ``nfet_01v8`` and ``pfet_01v8`` devices. It reads and writes from 1.95 V down to 1.4 V over
+-20 to 85 C, for the pixel-row statistics of an image sensor whose digital supply sags. Its 6T
+cells are drawn under logic rules. Read stability at low supply comes from word-line underdrive:
+every word-line driver takes its high level from a rail VWL that a droop stage holds below VDD,
+by an amount set by two static trim pins. The sense amplifiers are fired by a replica column on
+the far end of a dummy word line, so the sense timing follows both the assist and the word-line
+delay.
+
+Block diagram
+-------------
+
+::
+
+                TRIM1 TRIM0
+                     |
+               +-----v-----+  VWL, decoupled to VDD
+        VDD -->| wl_droop  |------------------+
+               +-----------+                  |
+      CLK   -->+-----------+  A_L, WLEN  +----v--------+  WL0..15   +-------------------------+
+      CEN   -->|  control  |------------>| row_decoder |----------->| sram_array 16 x 16      |
+      WEN   -->|  latches, |  RDEN       | + dummy     |  DWL       | dummy row on DWL        |
+      A0..3 -->|  phases,  |------------>|   path      |----------->| replica column on RBL   |
+      D0..15-->|  self-    |             +-------------+            |                         |
+               |  timed    |  PCHB --> precharge x 17 ------------->| BL, BLB 0..15, RBL      |
+               |  reset    |  WREN, D_L --> write_driver x 16 ----->|                         |
+               |           |<-- SAE -- replica_timing <-------------| RBL                     |
+               +-----------+      |                                +-------------------------+
+                                  +--> sense_amp x 16 --> Q0..15
+
+Pins
+----
+
+========= ========= ================================================================
+Pin       Direction Function
+========= ========= ================================================================
+CLK       input     a rising edge starts an access
+CEN       input     chip enable, active low, latched at the rising edge
+WEN       input     write enable, active low, latched at the rising edge
+A[3:0]    input     word address, latched at the rising edge
+D[15:0]   input     write data, latched at the rising edge
+Q[15:0]   output    read data, held until the next read
+TRIM[1:0] input     static word-line underdrive code, 10 in use
+VDD, VSS  supply    one supply for the array and the periphery
+========= ========= ================================================================
+
+Operating conditions
+--------------------
+
+================================= ============================== ==============
+Parameter                         Value                          Note
+================================= ============================== ==============
+Supply VDD                        1.4 to 1.95 V                  reads and writes
+Temperature                       -20 to 85 C
+Trim code TRIM1 TRIM0             10                             one code at every corner
+Load on each Q                    10 fF                          as characterised
+Input drive                       200 ohm, 0.2 ns edges          as characterised
+================================= ============================== ==============
+
+Operation
+---------
+
+The clock-high phase accesses the array and the clock-low phase precharges the bitlines. The
+input latches are transparent while CLK is low and close at the rising edge, and they stay closed
+until the word line and the write drivers are off after the falling edge, so the inputs may change
+from the falling edge on.
+
+===== ===== ===========================================================
+CEN   WEN   Access at the rising edge of CLK
+===== ===== ===========================================================
+1     any   none, Q holds
+0     1     read of word A, Q changes an access time after the edge
+0     0     write of D into word A, Q holds the last read
+===== ===== ===========================================================
+
+A read is self-timed: SAE ends the word line once the amplifiers have resolved. A write keeps the
+word line on for the whole high phase, so the high phase must be long enough to flip a cell.
+
+Timing
+------
+
+::
+
+                 tCYC
+           |<----------------->|
+           +---------+         +---------+
+    CLK ---+   tCKH  +---------+         +----
+               |<--->|
+      ====X=========X===================X=====   A, D, CEN, WEN
+          |<-->|<-->|
+           tSU  tH
+    Q  ========X======================= read data
+           |<->|
+            tACC
+
+================= ===================================== ========== ========== ====================
+Symbol            Parameter                             ss_cold    ff_hot     Source
+================= ===================================== ========== ========== ====================
+tSU               setup of CEN, WEN, A, D before CLK    -0.20 ns   -0.10 ns   timing notes
+tH                hold of CEN, WEN, A, D after CLK      0.45 ns    0.20 ns    timing notes
+tCKH (measured)   shortest CLK high phase that writes   1.25 ns    0.45 ns    timing notes
+tCKH              CLK high phase, specified minimum     4 ns       4 ns       see below
+tACC              CLK to Q, far word and column         3.84 ns    1.30 ns    access row, model bench
+tCYC              cycle time as verified                20 ns      20 ns      pattern row
+================= ===================================== ========== ========== ====================
+
+ss_cold is ss, 1.4 V, -20 C and ff_hot is ff, 1.95 V, 85 C. A negative setup time means that an
+input may still change after the rising edge. tACC at ss_cold is the ``access_time`` row on the
+extracted array, and at ff_hot the macro reference of the model bench (``doc/model_notes.rst``).
+Every corner wrote and read the checkerboard pattern at a 20 ns cycle with a 10 ns high phase, and
+shorter cycles are not characterised.
+
+At the measured shortest high phase the write driver turns off before word line 15 is up, and the
+cell is written from the level left on the floating bitline before precharge returns
+(``doc/timing_notes.rst``). The specified minimum high phase is therefore 4 ns, about twice the
+1.95 ns that word line 15 takes to reach half its level at ss_cold, so that the driver and the word
+line overlap for about 2 ns.
+
+Timing notes
+~~~~~~~~~~~~
+
+SAE fires late. On the extracted array at ss_cold, word line 15 reaches half its level about
+1.96 ns after the clock edge and SAE rises about 2.95 ns after it, when the low bitline is within
+10 mV of ground, so the differential at SAE is the whole swing. The nominal differential passes
+100 mV about 0.83 ns earlier, so an SAE fired there would save about 0.8 ns of the 3.84 ns access
+time (``doc/sense_notes.rst``). The access time holds its limit by 4.2 ns, so the timing stays as
+it is.
+
+Specification
+-------------
+
+Every row of the specification and every row of our own, from the CI run on a clean clone of
+commit 270608d (2026-12-25, ``.ci/run``, SIGNOFF PASS). Where gives the corner of the worst figure
+(the first of the row's corners where figures tie, and tt for the logic and flow rows, which no
+transistor corner bears on), and "3sigma of 50 samples" is mean minus 3 sigma over fixed-seed mismatch samples. The
+read SNM row at 1.3 V is a stretch row and gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 16 20
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Source
+   * - Read SNM at 1.4 V, word line at its underdrive level, mean minus 3 sigma, worst corner
+     - at least 70 mV
+     - 247.23 mV
+     - sf_hot temp=-20 vdd=1.4, 3sigma of 50 samples
+     - transistors, schematic
+   * - Write margin (bitline level at which the cell flips) at 1.4 V, mean minus 3 sigma, worst corner
+     - at least 100 mV
+     - 196.9 mV
+     - fs_cold temp=85 vdd=1.4, 3sigma of 50 samples
+     - transistors, schematic
+   * - Read SNM at 1.3 V, mean minus 3 sigma, worst corner (stretch)
+     - at least 40 mV
+     - 215.54 mV
+     - sf_hot temp=-20 vdd=1.3, 3sigma of 50 samples
+     - transistors, schematic
+   * - Checkerboard and inverse over all 16 words, bits read back correctly, typical corner
+     - at least 512 bits
+     - 512 bits
+     - tt
+     - transistors, extracted array
+   * - Checkerboard and inverse over all 16 words, bits read back correctly, every corner
+     - at least 512 bits
+     - 512 bits
+     - tt
+     - transistors, extracted array
+   * - Critical row and column, extracted, write and read both data values (16 bits x 2)
+     - at least 32 bits
+     - 32 bits
+     - tt
+     - transistors, extracted array
+   * - Clock edge to latched data at 1.4 V, slow, -20 C, extracted array
+     - at most 8 ns
+     - 3.839 ns
+     - ss_cold
+     - transistors, extracted array
+   * - Array standby current at 1.95 V, fast, 85 C, word lines low
+     - at most 8 uA
+     - 0.029894 uA
+     - ff_hot
+     - transistors, extracted array
+   * - Active power of all blocks with the droop stage, 1.8 V, typical, 25 C, one access per 50 ns
+     - at most 200 uW
+     - 148.01 uW
+     - tt
+     - transistors, extracted array
+   * - Real-number model against transistors, access time error
+     - at most 15 %
+     - 7.159 %
+     - ff_hot
+     - model against transistors (extracted array)
+   * - Self-checking bench of the logic around the macro model, failed checks
+     - at most 0 count
+     - 0 count
+     - tt
+     - model with the collar in Icarus
+   * - Logic outputs unknown after reset, in Icarus
+     - at most 0 count
+     - 0 count
+     - tt
+     - collar (Icarus or routed)
+   * - Worst setup or hold slack of the routed logic at the slow Liberty corner, 5% derate
+     - at least 0 ns
+     - 0.684 ns
+     - tt
+     - collar (Icarus or routed)
+   * - Worst setup or hold slack of the routed logic at the fast Liberty corner, 5% derate
+     - at least 0 ns
+     - 0.268 ns
+     - tt
+     - collar (Icarus or routed)
+   * - Violations left by the detailed router of the logic
+     - at most 0 count
+     - 0 count
+     - tt
+     - collar (Icarus or routed)
+   * - Droop at the chosen code at 85 C less its droop at -20 C, at each corner's process and supply
+     - at least 0 mV
+     - 41.534 mV
+     - ss_cold
+     - transistors, schematic
+   * - Sign changes of VWL about its settled level after a 10 uA load step, one overshoot allowed
+     - at most 1 count
+     - 1 count
+     - tt
+     - transistors, schematic
+   * - Static supply current of the droop stage at the chosen code, 1.8 V, typical, 25 C
+     - at most 20 uA
+     - 14.029 uA
+     - tt
+     - transistors, schematic
+   * - Write margin at 1.4 V with VWL held at its lowest level under back-to-back reads, mean minus 3 sigma
+     - at least 100 mV
+     - 196.65 mV
+     - fs_cold, 3sigma of 50 samples
+     - transistors, schematic
+   * - Lowest VDD - VWL while the host supply falls 0.4 V in 10 ns with reads running
+     - at least 0 mV
+     - 87.465 mV
+     - sf_hot
+     - transistors, schematic
+   * - Reads that fail (differential under 100 mV or a flipped cell) during the host supply sag
+     - at most 0 count
+     - 0 count
+     - sf_hot
+     - transistors, schematic
+   * - Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma
+     - at least 0 mV
+     - 1354.3 mV
+     - ss_cold, 3sigma of 50 samples
+     - transistors, schematic
+   * - Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma
+     - at least 0 mV
+     - 1006.9 mV
+     - fs_cold, 3sigma of 50 samples
+     - transistors, schematic
+   * - Model stage: clock edge to the far end of word line 15 at half swing, 1.4 V, slow, -20 C
+     - at most 2.3 ns
+     - 1.9501 ns
+     - ss_cold
+     - model, from schematic blocks
+   * - Model stage: far word line to SAE at half swing, 1.4 V, slow, -20 C
+     - at most 1 ns
+     - 0.8879 ns
+     - ss_cold
+     - model, from schematic blocks
+   * - Model stage: SAE to Q at half swing, slower data value, 1.4 V, slow, -20 C
+     - at most 1.2 ns
+     - 0.8944 ns
+     - ss_cold
+     - model, from schematic blocks
+   * - Bitline differential of the far cell 0.3 ns after word line 15 reaches half its level
+     - at least 60 mV
+     - 602.73 mV
+     - ss_cold
+     - transistors, extracted array
+
+Curves
+------
+
+Read SNM at the worst read point (sf, -20 C, 1.4 V, nominal devices) is 288.5 mV with the assist
+(code 10) and 261.3 mV without it (code 00).
+
+.. image:: butterfly.png
+
+With 50 mismatch samples, the read SNM at sf, -20 C, 1.4 V rises from 220.9 mV at code 00 to
+259.3 mV at code 11, while the write margin at fs, 85 C, 1.4 V falls from 346.9 mV to 130.6 mV.
+Both limits hold at every code, and code 10 keeps 247.2 mV and 196.9 mV.
+
+.. image:: margins_trim.png
+
+The droop rises with temperature at every code, so the assist never grows toward cold, where
+the write is hardest. At code 10 it runs from 104 to 146 mV at ss and from 100 to 153 mV at ff over
+-20 to 85 C at 1.4 V, and from 198 to 250 mV at tt and 1.8 V.
+
+.. image:: droop_temperature.png
+
+Access time against supply comes from the real-number model (``doc/model_notes.rst``). The slowest
+point is 4.91 ns at ss, -20 C and 1.3 V.
+
+.. image:: access_supply.png
+
+The drawn array is 101.4 by 26.4 um, with the dummy row at the bottom and the replica column at
+the right.
+
+.. image:: sram_array.png
+
+The curves come from ``make datasheet-plots`` on 2026-12-25 with the decks of commit 060a54d, and
+the access curve from ``make model-sweep`` with the parameter files of commit 8f53c12.

@@ -78,18 +78,21 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-`spec/table.md` of both configurations from the CI run on a clean clone of commit d38230a,
+`spec/table.md` of both configurations from the CI run on a clean clone of commit 270608d,
 2026-12-25: `.ci/run` with an empty HOME and a copy of `../shared` beside the clone, 8 cores,
-24 min 37 s of wall time. It ended SIGNOFF PASS for `sram_array` and SIGNOFF OPEN for
-`sram16x16`, where only the six rows of the parts not built yet (the model, the logic and its
-flow) are open, each in `signoff/pending`.
+23 min 49 s of wall time. It ended SIGNOFF PASS for both `sram16x16` and `sram_array`, with the
+three planted faults of the macro and the layout fault of the array each caught.
 
-Every figure comes from transistors. In the Array column, "extracted" marks rows whose benches
-hold the array as extracted from its layout (wiring capacitance, no resistance) with the other
-blocks as schematics, and "not in the bench" marks rows whose benches hold schematic blocks only.
-signoff's Status column says "on the schematic" wherever any block of a bench is schematic. Rows
-with "3sigma of 50 samples" are mean minus 3 sigma over signoff's fixed-seed mismatch samples. The
-two sense rows are `sense_ss_cold` and `sense_fs_cold`, and the last row is the array's own.
+The rows of the macro come from transistors, except the model's and the logic's. In the Array
+column, "extracted" marks rows whose benches hold the array as extracted from its layout (wiring
+capacitance, no resistance) with the other blocks as schematics, and "not in the bench" marks rows
+whose benches hold schematic blocks only. The model row compares the model with a macro read on
+the extracted array. The stage rows judge the model's stages, whose parameters come from schematic
+blocks. The logic rows run the BIST collar around the model in Icarus, and the flow rows judge the
+routed collar, which holds no macro. signoff's Status column says "on the schematic" wherever any
+block of a bench is schematic. Rows with "3sigma of 50 samples" are mean minus 3 sigma over
+signoff's fixed-seed mismatch samples. The two sense rows are `sense_ss_cold` and `sense_fs_cold`,
+and the last row is the array's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Array |
 |---|---|---|---|---|---|---|---|---|
@@ -102,12 +105,12 @@ two sense rows are `sense_ss_cold` and `sense_fs_cold`, and the last row is the 
 | Clock edge to latched data at 1.4 V, slow, -20 C, extracted array | at most 8 | 3.839 | ns | ss_cold | 3.839 | 3.839 | met on the schematic | extracted |
 | Array standby current at 1.95 V, fast, 85 C, word lines low | at most 8 | 0.029894 | uA | ff_hot | 0.029894 | 0.029894 | met on the schematic | extracted |
 | Active power of all blocks with the droop stage, 1.8 V, typical, 25 C, one access per 50 ns | at most 200 | 148.01 | uW | tt | 148.01 | 148.01 | met on the schematic | extracted |
-| Real-number model against transistors, access time error | at most 15 |  | % |  |  |  | not measured |  |
-| Self-checking bench of the logic around the macro model, failed checks | at most 0 |  | count |  |  |  | not measured |  |
-| Logic outputs unknown after reset, in Icarus | at most 0 |  | count |  |  |  | not measured |  |
-| Worst setup or hold slack of the routed logic at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Worst setup or hold slack of the routed logic at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Violations left by the detailed router of the logic | at most 0 |  | count |  |  |  | not measured |  |
+| Real-number model against transistors, access time error | at most 15 | 7.159 | % | ff_hot | 3.591 | 7.159 | met on the schematic | extracted in the reference |
+| Self-checking bench of the logic around the macro model, failed checks | at most 0 | 0 | count | tt | 0 | 0 | met | model |
+| Logic outputs unknown after reset, in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met | no macro |
+| Worst setup or hold slack of the routed logic at the slow Liberty corner, 5% derate | at least 0 | 0.684 | ns | tt | 0.684 | 0.684 | met | no macro |
+| Worst setup or hold slack of the routed logic at the fast Liberty corner, 5% derate | at least 0 | 0.268 | ns | tt | 0.268 | 0.268 | met | no macro |
+| Violations left by the detailed router of the logic | at most 0 | 0 | count | tt | 0 | 0 | met | no macro |
 | Droop at the chosen code at 85 C less its droop at -20 C, at each corner's process and supply | at least 0 | 41.534 | mV | ss_cold | 41.534 | 57.707 | met on the schematic | not in the bench |
 | Sign changes of VWL about its settled level after a 10 uA load step, one overshoot allowed | at most 1 | 1 | count | tt | 1 | 1 | met on the schematic | not in the bench |
 | Static supply current of the droop stage at the chosen code, 1.8 V, typical, 25 C | at most 20 | 14.029 | uA | tt | 14.029 | 14.029 | met on the schematic | not in the bench |
@@ -116,6 +119,9 @@ two sense rows are `sense_ss_cold` and `sense_fs_cold`, and the last row is the 
 | Reads that fail (differential under 100 mV or a flipped cell) during the host supply sag | at most 0 | 0 | count | sf_hot | 0 | 0 | met on the schematic | not in the bench |
 | Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1354.3 | mV | ss_cold, 3sigma of 50 samples | 1354.3 | 1435.3 | met on the schematic | not in the bench |
 | Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1006.9 | mV | fs_cold, 3sigma of 50 samples | 1006.9 | 1266.9 | met on the schematic | not in the bench |
+| Model stage: clock edge to the far end of word line 15 at half swing, 1.4 V, slow, -20 C | at most 2.3 | 1.9501 | ns | ss_cold | 1.9501 | 1.9501 | met on the schematic | not in the bench |
+| Model stage: far word line to SAE at half swing, 1.4 V, slow, -20 C | at most 1 | 0.8879 | ns | ss_cold | 0.8879 | 0.8879 | met on the schematic | not in the bench |
+| Model stage: SAE to Q at half swing, slower data value, 1.4 V, slow, -20 C | at most 1.2 | 0.8944 | ns | ss_cold | 0.8944 | 0.8944 | met on the schematic | not in the bench |
 | Bitline differential of the far cell 0.3 ns after word line 15 reaches half its level | at least 60 | 602.73 | mV | ss_cold | 602.73 | 1962 | met | extracted |
 
 The sense bench was the largest share of CI (197 of 331 CPU-min in the run of 2a1ce7c, which
@@ -161,7 +167,7 @@ whole results table is written to `build/signoff/sram16x16/spec/table.md` and th
 ```
 
 `.ci/run` installs what the project uses (make, patch, a Python venv with `tests/requirements.txt`),
-checks for the tools above and then runs `make test`. On 8 cores the whole of it took 24 min 37 s of wall time in the run
+checks for the tools above and then runs `make test`. On 8 cores the whole of it took 23 min 49 s of wall time in the run
 named under Results.
 
 ## Trim code
