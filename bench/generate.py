@@ -16,7 +16,7 @@ BITS = 16
 TRIM = (1, 0)  # first trim code (TRIM1, TRIM0)
 STEP_PS = 100  # transient step and linearize grid; LTE control refines the edges
 PATTERN_STEP_PS = 200  # the pattern only samples settled outputs, so it takes the coarser grid
-PATTERN_MAX_STEP_NS = 1  # between edges; Q edges moved by 10 ps at most against 0.2 ns steps
+PATTERN_MAX_STEP_NS = 1  # between edges; Q edges moved by up to 105 ps at ss_cold against 0.2 ns steps
 EDGE_NS = 0.2
 CHANGE_NS = 1.0  # inputs move this long after each rising edge, as from the host's registers
 RSOURCE = 200
@@ -140,14 +140,18 @@ def source(name, node, points):
     return lines
 
 
-def pins_and_instance(stimulus):
+def pins(stimulus):
     lines = ["* SUPPLY", "Vdd vdd 0 {vdd}", "", "* INPUTS THROUGH THE HOST'S DRIVE IMPEDANCE"]
     lines += source("clk", "clk", stimulus.clock())
     for pin, values in stimulus.levels().items():
         lines += source(pin.lower(), pin.lower(), stimulus.points(pin, values))
     lines += ["Vtrim1 trim1_src 0 {vdd*trim1}", "Rtrim1 trim1_src trim1 {rsource}",
               "Vtrim0 trim0_src 0 {vdd*trim0}", "Rtrim0 trim0_src trim0 {rsource}"]
-    lines += ["", "* MACRO AND ITS LOADS"]
+    return lines
+
+
+def pins_and_instance(stimulus):
+    lines = pins(stimulus) + ["", "* MACRO AND ITS LOADS"]
     ports = (["clk", "cen", "wen"] + [f"a{i}" for i in range(4)] + [f"d{b}" for b in range(BITS)]
              + [f"q{b}" for b in range(BITS)] + ["trim1", "trim0", "vdd", "0"])
     lines.append("Xdut " + " ".join(ports) + " sram16x16")
@@ -211,11 +215,11 @@ CRITICAL_VECTORS = ["v(vdd)", "v(clk)", "v(xdut.dwl)", "v(xdut.wl15)",
                     "v(xdut.sae)", "v(xdut.bl15)", "v(xdut.blb15)", "v(xdut.vwl)"]
 
 
-def deck(title, stimulus, body, step_ps=STEP_PS, max_step_ns=None):
+def deck(title, stimulus, body, step_ps=STEP_PS, max_step_ns=None, states=()):
     end = stimulus.end()
     limit = f" 0 {max_step_ns}n" if max_step_ns else ""
     lines = [title, HEADER.strip()] + params(stimulus.period) + pins_and_instance(stimulus)
-    lines += ["", ".options klu", f".tran {step_ps}p {ns(end)}n{limit}", ""] + body + [".endc", ".end"]
+    lines += ["", *states, ".options klu", f".tran {step_ps}p {ns(end)}n{limit}", ""] + body + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -283,9 +287,9 @@ def model_reference():
     body = control_start(stimulus, vectors) + ["set wr_singlescale", "set wr_vecnames"]
     cut, write = read_windows(stimulus, [("read1", 1), ("read0", 3)])
     body += cut + write
-    text = deck("sram16x16 model reference: far word, column 15, one read of each value", stimulus, body)
-    start = ".ic v(xdut.xsense15.qi)=0 v(xdut.xsense15.qn)={vdd}  $ Q15 starts low\n"
-    return text.replace("\n.options klu\n", "\n" + start + ".options klu\n", 1)
+    start = ".ic v(xdut.xsense15.qi)=0 v(xdut.xsense15.qn)={vdd}  $ Q15 starts low"
+    return deck("sram16x16 model reference: far word, column 15, one read of each value", stimulus, body,
+                states=[start])
 
 
 class WindowStimulus(Stimulus):
@@ -636,7 +640,7 @@ def model_stages():
              f".param trim1={TRIM[0]} trim0={TRIM[1]}  $ word-line underdrive code",
              ".param second={vdd < 1.7 ? 1.95 : 1.4}  $ the other end of the supply range",
              ".csparam supply={vdd} second={second}", ""]
-    lines += pins_and_instance(stimulus)[:-2 - BITS]
+    lines += pins(stimulus)
     lines += ["", "* CONTROL, READ ASSIST AND ROW DRIVE",
               "Xcontrol clk cen wen a0 a1 a2 a3 " + " ".join(f"d{b}" for b in range(BITS))
               + " a_l0 a_l1 a_l2 a_l3 " + " ".join(f"d_l{b}" for b in range(BITS))

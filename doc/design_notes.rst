@@ -207,3 +207,28 @@ The Q compare then missed setup by 0.23 ns at the slow Liberty corner, because s
 the typical corner, where OR3, OR4, O41A and A2111O look cheap, and at 1.4 V and -40 C their stacks
 take 2 to 4 ns. Fix: those cells are kept out of synthesis. The flow also buffered the ports with
 a delay cell that cost up to 1.7 ns on the host inputs, so the port buffers are named as buf_2.
+
+Lumped SAE load with m= ignored
+-------------------------------
+
+A first cheaper SAE load for the sense deck was one ``sense_amp`` instance with ``m=15``. SAE then
+fired 86 ps early at ss_cold, and a three-instance test showed that ngspice had dropped the
+multiplier: ``m=3`` gave exactly the delay of one amplifier. Fix: the load is a 72 fF capacitor,
+the charge that 15 idle amplifiers draw from SAE up to half swing (``doc/sense_notes.rst``).
+
+Model run point off its own droop
+---------------------------------
+
+The first parameter files took the run's VWL from the last point of the transient, after the
+reads had pulled it down, while the droop at each code came from an operating point. At 1.4 V and
+code 10 the model then gave 0.856 ns from word line to SAE where its run had 0.884 ns. Fix: the
+stages deck takes VWL from an operating point at each supply, the same way as the droop, and the
+model scales the droop with the supply between the two runs.
+
+Runs killed for memory
+----------------------
+
+A macro run of ngspice holds 2.5 to 3 GB, because the kit's models are set up again for each of its
+2,300 transistors. With the model bench's two decks, the characterisation runs and two pattern runs
+side by side, the kernel killed both pattern runs for memory. Fix: the model bench runs its block
+deck and its macro read one after the other, so a CI worker holds one macro run at a time.

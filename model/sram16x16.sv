@@ -18,7 +18,7 @@ module sram16x16 (
     localparam real VDD_MAX = 1.95;
 
     // STAGE EQUATIONS
-    // Each stage scales as (V - Vknee), from the two block runs of its corner.
+    // Each stage goes as 1 / (V - Vknee), fitted through the two block runs of its corner.
     // The droop at every code scales with the supply as the chosen code's does between the runs
     function automatic real droop_v(input real vdd, input logic [1:0] code);
         real scale;
