@@ -228,7 +228,8 @@ model scales the droop with the supply between the two runs.
 Runs killed for memory
 ----------------------
 
-A macro run of ngspice holds 2.5 to 3 GB, because the kit's models are set up again for each of its
-2,300 transistors. With the model bench's two decks, the characterisation runs and two pattern runs
-side by side, the kernel killed both pattern runs for memory. Fix: the model bench runs its block
+A macro run of ngspice holds 2.5 to 3 GB (2.9 GB for the model bench's macro read, measured with
+``/usr/bin/time -v``; the cause was not traced). With the model bench's two decks, the
+characterisation runs and two one-off pattern runs side by side, the kernel killed both pattern
+runs for memory. Fix: the model bench runs its block
 deck and its macro read one after the other, so a CI worker holds one macro run at a time.
