@@ -133,7 +133,7 @@ Specification
 -------------
 
 Every row of the specification and every row of our own, from the CI run on a clean clone of
-commit 270608d (2026-12-25, ``.ci/run``, SIGNOFF PASS). Where gives the corner of the worst figure
+commit 54aa5d2 (2026-12-25, ``.ci/run``, SIGNOFF PASS). Where gives the corner of the worst figure
 (the first of the row's corners where figures tie, and tt for the logic and flow rows, which no
 transistor corner bears on), and "3sigma of 50 samples" is mean minus 3 sigma over fixed-seed mismatch samples. The
 read SNM row at 1.3 V is a stretch row and gates nothing.

@@ -155,7 +155,7 @@ Where the cover is a pending row, the fault is not yet shown closed.
        2 min to 20 s under load, and the pattern deck takes longer steps between edges.
      - Wall time of a clean-clone CI run stated in the README: 24 min 37 s on 8 cores for
        d38230a, against 43 min 24 s for 2a1ce7c before these two changes (331 CPU-min, 197 of
-       them in the sense bench), and 23 min 49 s for 270608d with the model, logic and flow
+       them in the sense bench), and 22 min 51 s for 54aa5d2 with the model, logic and flow
        benches and all four faults. The model bench runs its macro reference at a 12 ns period
        and its block deck with the 72 fF SAE load.
    * - D5

@@ -78,9 +78,9 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-`spec/table.md` of both configurations from the CI run on a clean clone of commit 270608d,
+`spec/table.md` of both configurations from the CI run on a clean clone of commit 54aa5d2,
 2026-12-25: `.ci/run` with an empty HOME and a copy of `../shared` beside the clone, 8 cores,
-23 min 49 s of wall time. It ended SIGNOFF PASS for both `sram16x16` and `sram_array`, with the
+22 min 51 s of wall time. The run of 270608d before it (23 min 49 s) gave the same figures. It ended SIGNOFF PASS for both `sram16x16` and `sram_array`, with the
 three planted faults of the macro and the layout fault of the array each caught.
 
 The rows of the macro come from transistors, except the model's and the logic's. In the Array
@@ -167,7 +167,7 @@ whole results table is written to `build/signoff/sram16x16/spec/table.md` and th
 ```
 
 `.ci/run` installs what the project uses (make, patch, a Python venv with `tests/requirements.txt`),
-checks for the tools above and then runs `make test`. On 8 cores the whole of it took 23 min 49 s of wall time in the run
+checks for the tools above and then runs `make test`. On 8 cores the whole of it took 22 min 51 s of wall time in the run
 named under Results.
 
 ## Trim code
