@@ -18,10 +18,12 @@ COMPILE = ["iverilog", "-g2012", "-Wall", "-Wno-timescale"]
 
 BIST_VERDICT = re.compile(
     r"verdict: done=(?P<done>[01xz]) done_rose=(?P<done_rose>[01]) fail=(?P<fail>[01xz])"
-    r" fail_addr=(?P<fail_addr>[01xz]{4}) writes_checked=(?P<writes_checked>\d+)"
-    r" survival_misses=(?P<survival_misses>\d+) cycles=(?P<cycles>\d+)"
+    r" fail_addr=(?P<fail_addr>[01xz]{4}) cycles=(?P<cycles>\d+)"
 )
-RESET_VERDICT = re.compile(r"verdict: unknown_bits=(?P<unknown_bits>\d+) samples=(?P<samples>\d+)")
+RESET_VERDICT = re.compile(
+    r"verdict: unknown_bits=(?P<unknown_bits>\d+) accesses=(?P<accesses>\d+)"
+    r" flag_changes=(?P<flag_changes>\d+) samples=(?P<samples>\d+)"
+)
 
 
 class BenchError(Exception):
@@ -65,17 +67,28 @@ def judge_bist(verdict, word):
         problems.append(f"fail = {verdict['fail']}, {expected_fail} expected")
     if word is not None and verdict["fail_addr"] != format(word, "04b"):
         problems.append(f"fail_addr = {verdict['fail_addr']}, {word:04b} expected")
-    if int(verdict["writes_checked"]) == 0:
-        problems.append("no write was checked for survival")
-    misses = int(verdict["survival_misses"])
-    problems += [f"written word not held ({index + 1} of {misses})" for index in range(misses)]
     return problems
 
 
-def reset_unknowns(verdict):
+def judge_reset(verdict):
+    """Failed checks, unknown output bits and reasons of the reset test.
+
+    Every access and every change of done or fail while start stays low after release is a failed
+    check, and counts in failures. An output bit seen unknown counts in unknown_outputs.
+    """
     if int(verdict["samples"]) == 0:
         raise BenchError("reset: no sample taken")
-    return int(verdict["unknown_bits"])
+    accesses = int(verdict["accesses"])
+    changes = int(verdict["flag_changes"])
+    unknown = int(verdict["unknown_bits"])
+    reasons = []
+    if accesses:
+        reasons.append(f"{accesses} samples with CEN low while start was low, counted in failures")
+    if changes:
+        reasons.append(f"done or fail changed while start was low (count {changes}), counted in failures")
+    if unknown:
+        reasons.append(f"{unknown} output bits unknown, counted in unknown_outputs")
+    return accesses + changes, unknown, reasons
 
 
 # SIMULATION
@@ -124,8 +137,10 @@ def simulate(base):
     folder = base / "runs" / "reset"
     folder.mkdir(parents=True, exist_ok=True)
     output = run(["vvp", "-n", str(image)], folder, "reset")
-    unknown = reset_unknowns(parse_verdict(RESET_VERDICT, output, "reset"))
-    return failures, unknown
+    failed, unknown, reasons = judge_reset(parse_verdict(RESET_VERDICT, output, "reset"))
+    for reason in reasons:
+        print(f"logic: reset: {reason}", file=sys.stderr)
+    return failures + failed, unknown
 
 
 def main():

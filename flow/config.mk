@@ -15,8 +15,8 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # Synthesis maps at the typical corner, where OR3, OR4, O41A and A2111O look cheap. At 1.4 V and
-# -40 C their stacks of three or four pull-ups take 2 to 4 ns, more than the Q compare can spend,
-# and the resizer only resizes them, so they are kept out of the netlist.
+# -40 C their stacks of three or four pull-ups take 2 to 4 ns, and the resizer only resizes them,
+# so they are kept out of the netlist.
 export DONT_USE_CELLS += sky130_fd_sc_hd__or3* sky130_fd_sc_hd__or4* sky130_fd_sc_hd__o41a* \
     sky130_fd_sc_hd__a2111o*
 

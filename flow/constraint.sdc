@@ -1,12 +1,15 @@
 current_design sram16x16_bist
 
 # MACRO FIGURES
-# From the transistor-level macro with the extracted array (doc/timing_notes.rst, make timing-char
-# and the access row): setup -0.20 ns at ss_cold and -0.10 ns at ff_hot, taken as 0; hold 0.45 ns
-# at ss_cold; access 3.84 ns at ss_cold; the fastest read 1.30 ns at ff_hot (model bench), taken as 1.0.
+# Setup and hold come from make timing-char on the macro with the extracted array
+# (doc/timing_notes.rst), the worst of CEN, WEN, each address bit, D0 and D15 going to either
+# level. Setup read -0.20 ns at ss_cold and -0.10 ns at ff_hot and is taken as 0, and hold read
+# 0.45 ns at ss_cold. The longest access is the specification's limit rather than
+# the 3.84 ns measured at ss_cold, so that the collar reads right from any macro that meets the
+# limit. The shortest is the model bench's fastest read, 1.30 ns at ff_hot, taken as 1.0 ns.
 set macro_setup 0.0        ;# CEN, WEN, A, D setup before the macro's rising CLK (ns)
 set macro_hold 0.45        ;# CEN, WEN, A, D hold after the macro's rising CLK (ns)
-set macro_access_max 3.84  ;# rising CLK to Q valid, longest, slow corner (ns)
+set macro_access_max 8.0   ;# rising CLK to Q valid, the specification's limit at 1.4 V, slow, -20 C (ns)
 set macro_access_min 1.0   ;# rising CLK to Q moving, shortest, fast corner (ns)
 
 # HOST FIGURES
@@ -29,11 +32,14 @@ set_load $port_load [all_outputs]
 # MACRO PINS
 # Every macro pin is referenced to the rising edge of clk at the port, where the macro takes its
 # clock. CEN, WEN, A and D leave falling-edge registers at 10 ns and the macro latches them at
-# 20 ns, so setup leaves 10 - 0.0 = 10 ns. They must hold 0.45 ns past the rising edge at 0 ns
-# (and at 20 ns), which leaves 10 - 0.45 = 9.55 ns for hold. Q is valid 3.84 ns after the rising
-# edge at 0 ns and is captured at 10 ns, so setup leaves 10 - 3.84 = 6.16 ns. The next read moves
-# Q at 21 ns at the earliest, 11 ns after that capture. Both corners take both access times, which
-# is pessimistic at each.
+# 20 ns, so setup has half a period less macro_setup. They must hold for macro_hold past the
+# rising edge at 0 ns, which leaves half a period less macro_hold for hold.
+#
+# Q of the read latched at 0 ns is valid macro_access_max later and is captured by rising-edge
+# registers a full period after that edge, which leaves the input path 12 ns for setup. The macro
+# latches the next access at the capture edge itself, and its Q can move macro_access_min after
+# it. That is all the hold margin that the capture registers have, less their clock insertion
+# delay. Both corners take both access times, which is pessimistic at each.
 set macro_inputs [get_ports {CEN WEN A[*] D[*]}]
 set_output_delay -clock clk -max $macro_setup $macro_inputs
 set_output_delay -clock clk -min [expr {-$macro_hold}] $macro_inputs
@@ -43,8 +49,8 @@ set_input_delay -clock clk -min $macro_access_min [get_ports {Q[*]}]
 # HOST PINS
 # The host is taken to run from rising-edge registers on clk and to use a fifth of the period
 # outside, which leaves half a period less 4 ns for each host path. rst_n is timed as an input
-# too, because its release must come from a host register on clk for recovery and removal at the
-# falling-edge registers to hold.
+# too, because its release must come from a host register on clk for recovery and removal to hold
+# at the registers of both clock edges.
 set host_inputs [get_ports {start rst_n}]
 set host_outputs [get_ports {done fail fail_addr[*]}]
 set_input_delay -clock clk -max $host_input_max $host_inputs

@@ -1,4 +1,4 @@
-// Reads of both values from the far word, timed from each clock edge to Q15.
+// Access-time bench of the macro model at one supply.
 `timescale 1ns / 1ps
 
 module access_tb;

@@ -26,7 +26,8 @@ module sram16x16_bist (
     localparam logic [3:0] CB_R     = 4'd7;  // read it back
     localparam logic [3:0] CBI_W    = 4'd8;  // write the inverse checkerboard
     localparam logic [3:0] CBI_R    = 4'd9;  // read it back
-    localparam logic [3:0] FINISH   = 4'd10; // compare the last read, then raise done
+    localparam logic [3:0] FLUSH    = 4'd10; // no access while the last read is compared
+    localparam logic [3:0] FINISH   = 4'd11; // take the last compare into fail, raise done
 
     localparam logic [3:0] LAST_WORD = 4'd15;
 
@@ -35,9 +36,12 @@ module sram16x16_bist (
     logic [3:0]  element;
     logic [3:0]  count;     // word counter, 0 to LAST_WORD in every element
     logic        second;    // the write of a (read, write) element is next
+    logic        check_read;   // the macro's last access was a read
+    logic [3:0]  check_addr;   // its word
+    logic [15:0] check_data;   // the data it must return
 
     // NEXT ACCESS
-    logic        down, pair, is_read, last_of_word, last_word, mismatch;
+    logic        down, pair, is_read, last_of_word, last_word;
     logic [3:0]  address;
     logic [15:0] board, value;
 
@@ -80,13 +84,21 @@ module sram16x16_bist (
     end
 
     // COMPARE
-    // CEN, WEN, A and D still hold the access that the macro took at the rising edge half a
-    // period ago, so a read is compared here with its own data, and Q has had the half period
-    // to settle. D holds the expected word during a read (the model does not use D on a read).
-    // The compare is written as data flow so that an unknown Q makes fail unknown in
-    // simulation rather than passing.
-    assign mismatch = !CEN && WEN && (Q != D);
+    // A read is checked a whole period after the macro took it, so that the macro's full access
+    // time fits. The falling edge after the access copies it into the check registers (D holds
+    // the expected word during a read), and the next rising edge compares Q with it. The macro
+    // takes the following access at that same edge, so Q stays put for at least the macro's
+    // shortest access time after it. The compare is written as data flow so that an unknown Q
+    // makes fail unknown in simulation rather than passing.
+    logic mismatch;  // Q differed from check_data at the last rising edge
 
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            mismatch <= 1'b0;
+        else
+            mismatch <= check_read && (Q != check_data);
+
+    // SEQUENCE
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             CEN <= 1'b1;
@@ -101,10 +113,16 @@ module sram16x16_bist (
             element <= M0_W0;
             count <= 4'd0;
             second <= 1'b0;
+            check_read <= 1'b0;
+            check_addr <= 4'd0;
+            check_data <= 16'h0000;
         end else begin
             start_q <= start;
+            check_read <= !CEN && WEN;
+            check_addr <= A;
+            check_data <= D;
             fail <= fail | mismatch;
-            fail_addr <= mismatch && !fail ? A : fail_addr;
+            fail_addr <= mismatch && !fail ? check_addr : fail_addr;
 
             if (!running) begin
                 CEN <= 1'b1;
@@ -118,11 +136,15 @@ module sram16x16_bist (
                     fail <= 1'b0;
                     fail_addr <= 4'd0;
                 end
-            end else if (element >= FINISH) begin
+            end else if (element >= FLUSH) begin
                 CEN <= 1'b1;
                 WEN <= 1'b1;
-                running <= 1'b0;
-                done <= 1'b1;
+                if (element == FLUSH) begin
+                    element <= FINISH;
+                end else begin
+                    running <= 1'b0;
+                    done <= 1'b1;
+                end
             end else begin
                 CEN <= 1'b0;
                 WEN <= is_read;  // low for a write

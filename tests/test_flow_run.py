@@ -1,4 +1,6 @@
 import importlib.util
+import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -111,3 +113,15 @@ def test_make_variables():
 def test_missing_make_variable_fails(printed):
     with pytest.raises(flow_run.FlowError):
         flow_run.make_variables(printed, ["RESULTS_DIR"])
+
+
+# CONSTRAINTS
+
+def test_sdc_takes_the_access_time_limit():
+    limits = tomllib.loads((ROOT / "signoff" / "sram16x16.limits.toml").read_text())
+    rows = [row for row in limits["spec"] if row["name"] == "access_time"]
+    assert len(rows) == 1
+    sdc = (ROOT / "flow" / "constraint.sdc").read_text()
+    values = re.findall(r"^set macro_access_max (\S+)", sdc, re.M)
+    assert len(values) == 1
+    assert float(values[0]) == rows[0]["max"]

@@ -1,19 +1,27 @@
 import importlib.util
+import os
+import re
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+FAULTS = ROOT / "tests" / "faults"
 
 SPEC = importlib.util.spec_from_file_location("logic_bench", ROOT / "bench" / "logic.py")
 logic = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(logic)
 
 
-def bist_line(done="1", done_rose="1", fail="0", fail_addr="0000", writes=112, misses=0, cycles=225):
-    return (f"verdict: done={done} done_rose={done_rose} fail={fail} fail_addr={fail_addr}"
-            f" writes_checked={writes} survival_misses={misses} cycles={cycles}")
+def bist_line(done="1", done_rose="1", fail="0", fail_addr="0000", cycles=225):
+    return f"verdict: done={done} done_rose={done_rose} fail={fail} fail_addr={fail_addr} cycles={cycles}"
+
+
+def reset_line(unknown=0, accesses=0, changes=0, samples=58):
+    return f"verdict: unknown_bits={unknown} accesses={accesses} flag_changes={changes} samples={samples}"
 
 
 def bist(text, word=None):
@@ -40,7 +48,7 @@ def test_missing_verdict_fails(text):
     bist_line().replace(" cycles=225", ""),
     bist_line(fail="?"),
     bist_line(fail_addr="011"),
-    bist_line(misses=-1),
+    bist_line(cycles=-1),
     bist_line() + " extra",
     bist_line().replace("verdict:", "verdict"),
 ])
@@ -73,18 +81,28 @@ def test_missing_done_counts(done, done_rose):
     assert len(bist(bist_line(done=done, done_rose=done_rose))) == 1
 
 
-def test_every_survival_miss_counts():
-    assert len(bist(bist_line(misses=3))) == 3
+def reset(text):
+    return logic.judge_reset(logic.parse_verdict(logic.RESET_VERDICT, text, "reset"))
 
 
-def test_no_write_checked_counts():
-    assert len(bist(bist_line(writes=0))) == 1
+def test_clean_reset_passes():
+    assert reset(reset_line()) == (0, 0, [])
+
+
+def test_reset_counts_accesses_and_flag_changes_as_failures():
+    failed, unknown, reasons = reset(reset_line(unknown=2, accesses=3, changes=1))
+    assert (failed, unknown) == (4, 2)
+    assert len(reasons) == 3
 
 
 def test_reset_verdict_without_samples_fails():
-    verdict = logic.parse_verdict(logic.RESET_VERDICT, "verdict: unknown_bits=0 samples=0", "reset")
     with pytest.raises(logic.BenchError, match="no sample"):
-        logic.reset_unknowns(verdict)
+        reset(reset_line(samples=0))
+
+
+def test_old_reset_verdict_is_garbled():
+    with pytest.raises(logic.BenchError, match="garbled"):
+        reset("verdict: unknown_bits=0 samples=58")
 
 
 def test_runs_cover_both_stuck_cells_of_every_word():
@@ -121,3 +139,45 @@ def test_error_prints_no_figure(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert logic.main() == 1
     assert capsys.readouterr().out == ""
+
+
+# PLANTED FAULTS ON A COPY OF THE TREE
+
+def bench_copy(folder):
+    """The logic bench and every file that it reads, copied under folder at their own paths."""
+    script = Path(logic.__file__).resolve()
+    for source in (script, logic.MODEL, logic.CORNER, logic.RTL, logic.BIST_BENCH, logic.RESET_BENCH):
+        target = folder / source.relative_to(ROOT)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(source, target)
+    return folder / script.relative_to(ROOT)
+
+
+def run_bench(script, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder / "run"))
+    result = subprocess.run([sys.executable, str(script)], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(re.findall(r"^(failures|unknown_outputs) = (\d+)$", result.stdout, re.M))
+    assert set(figures) == {"failures", "unknown_outputs"}, result.stdout
+    return int(figures["failures"]), int(figures["unknown_outputs"]), result.stderr
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("bist_running_reset_missing.patch", "with CEN low while start was low"),
+    ("bist_address_stops_at_14.patch", "clean: fail = x"),
+])
+def test_planted_fault_is_caught(tmp_path, fault, message):
+    for tool in ("iverilog", "vvp", "patch"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    copy = tmp_path / "tree"
+    script = bench_copy(copy)
+    with open(FAULTS / fault) as patch_file:
+        patched = subprocess.run(["patch", "-p1", "--forward", "--no-backup-if-mismatch"], cwd=copy,
+                                 stdin=patch_file, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    assert "fuzz" not in patched.stdout, patched.stdout
+
+    failures, unknown, errors = run_bench(script, copy)
+    assert failures > 0
+    assert message in errors

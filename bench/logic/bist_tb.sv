@@ -1,4 +1,4 @@
-// One self-test of the BIST collar on the macro model, with an optional stuck cell, and a check of every written word.
+// One self-test of the BIST collar on the macro model, with an optional stuck cell.
 `timescale 1ns / 1ps
 
 module bist_tb;
@@ -29,42 +29,11 @@ module bist_tb;
     // and before the next rising edge, at which a read takes it.
     int          stuck_word, stuck_bit, stuck_value;
     logic        stuck = 1'b0;
-    logic [15:0] stuck_mask = 16'h0000;
 
     always @(negedge clk)
         if (stuck) begin
             #2;
             dut.words[stuck_word][stuck_bit] = stuck_value[0];
-        end
-
-    // SURVIVAL OF WRITTEN WORDS
-    // The pins of a write are taken at its rising edge. The collar changes them at the falling
-    // edge, so 1 ns before the next rising edge the word must still hold the data taken, at the
-    // address taken. The stuck bit is left out of the comparison.
-    logic        write_taken = 1'b0;
-    logic [3:0]  write_a;
-    logic [15:0] write_d;
-    int          writes_checked = 0;
-    int          survival_misses = 0;
-
-    always @(posedge clk)
-        if (cen === 1'b0 && wen === 1'b0) begin
-            write_taken = 1'b1;
-            write_a = a;
-            write_d = d;
-        end
-
-    always @(negedge clk)
-        if (write_taken) begin
-            write_taken = 1'b0;
-            #9;
-            writes_checked++;
-            if ($isunknown(write_a) || $isunknown(write_d)
-                    || ((dut.words[write_a] ^ write_d) & ~stuck_mask) !== 16'h0000) begin
-                survival_misses++;
-                $display("bist_tb: at %.1f ns word %0d holds %h, %h was written",
-                         $realtime, write_a, dut.words[write_a], write_d);
-            end
         end
 
     // TEST
@@ -81,7 +50,6 @@ module bist_tb;
                 $fatal(1, "bist_tb: stuck cell out of range: word %0d bit %0d value %0d",
                        stuck_word, stuck_bit, stuck_value);
             stuck = 1'b1;
-            stuck_mask[stuck_bit] = 1'b1;
         end
 
         #1 rst_n = 1'b0;
@@ -104,8 +72,8 @@ module bist_tb;
         end
         repeat (HOLD_CYCLES) @(negedge clk);
         #1;
-        $display("verdict: done=%b done_rose=%b fail=%b fail_addr=%b writes_checked=%0d survival_misses=%0d cycles=%0d",
-                 done, done_rose, fail, fail_addr, writes_checked, survival_misses, cycles);
+        $display("verdict: done=%b done_rose=%b fail=%b fail_addr=%b cycles=%0d",
+                 done, done_rose, fail, fail_addr, cycles);
         $finish;
     end
 

@@ -1,8 +1,9 @@
-// The BIST collar's outputs while reset is held with its inputs unknown, and just after release.
+// Reset test of the BIST collar, with start low after release.
 `timescale 1ns / 1ps
 
 module reset_tb;
     localparam int OUTPUT_BITS = 28;  // CEN, WEN, A[3:0], D[15:0], done, fail, fail_addr[3:0]
+    localparam int IDLE_CYCLES = 24;  // falling edges after release with start low
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -17,13 +18,20 @@ module reset_tb;
 
     always #10 clk = !clk;  // rising edges at 10, 30, 50 ns, falling edges at 20, 40, 60 ns
 
-    // A bit counts once if it is X or Z at any sample
+    // CHECKS
+    // A bit counts once if it is X or Z at any sample. After release, every sample with CEN low
+    // counts as an access and every sample at which done or fail differs from the one before
+    // counts as a flag change.
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] unknown = '0;
+    logic [1:0]             flags, last_flags;
     int                     samples = 0;
+    int                     accesses = 0;
+    int                     flag_changes = 0;
     int                     unknown_bits;
 
     assign outputs = {cen, wen, a, d, done, fail, fail_addr};
+    assign flags = {done, fail};
 
     task automatic sample();
         for (int b = 0; b < OUTPUT_BITS; b++)
@@ -32,6 +40,20 @@ module reset_tb;
         samples++;
     endtask
 
+    task automatic sample_idle();
+        sample();
+        if (cen !== 1'b1) begin
+            accesses++;
+            $display("reset_tb: access at %.1f ns with start low (CEN=%b WEN=%b A=%h)", $realtime, cen, wen, a);
+        end
+        if (flags !== last_flags) begin
+            flag_changes++;
+            $display("reset_tb: done, fail went from %b to %b at %.1f ns", last_flags, flags, $realtime);
+        end
+        last_flags = flags;
+    endtask
+
+    // STIMULUS
     initial begin
         start = 1'bx;
         q = 'x;
@@ -48,9 +70,12 @@ module reset_tb;
         rst_n = 1'b1;  // released mid-way through the high phase; start falls to 0, Q stays X
         start = 1'b0;
         #1 sample();
-        repeat (3) begin  // the first three falling edges after release
+        last_flags = flags;
+        repeat (IDLE_CYCLES) begin
             @(negedge clk);
-            #1 sample();
+            #1 sample_idle();
+            @(posedge clk);
+            #1 sample_idle();
         end
 
         unknown_bits = 0;
@@ -59,7 +84,8 @@ module reset_tb;
                 unknown_bits++;
         if (unknown_bits != 0)
             $display("reset_tb: unknown output bits %b (CEN, WEN, A, D, done, fail, fail_addr)", unknown);
-        $display("verdict: unknown_bits=%0d samples=%0d", unknown_bits, samples);
+        $display("verdict: unknown_bits=%0d accesses=%0d flag_changes=%0d samples=%0d",
+                 unknown_bits, accesses, flag_changes, samples);
         $finish;
     end
 endmodule
