@@ -2,7 +2,8 @@ CONFIG := signoff/sram16x16.toml
 ARRAY_CONFIG := signoff/sram_array.toml
 TIMING_CONFIG := signoff/characterise/sram16x16_timing.toml
 TIMING_CORNERS := ss_cold ff_hot
-BENCHES := pattern critical access power standby droop sag model logic flow
+STANDBY_CONFIG := signoff/characterise/sram16x16_standby.toml
+BENCHES := pattern critical access power standby droop sag early_inputs model logic flow
 MISMATCH_BENCHES := read_snm write_margin write_margin_dip sense
 PYTHON ?= python3
 SAMPLES ?= 10
@@ -13,7 +14,8 @@ DATASHEET_SAMPLES := 50
 TEMPERATURES := -20,0,25,55,85
 ACCESS_CSV ?= build/model/access_supply.csv
 
-.PHONY: typical test unit signoff generate layout pictures model-params model-sweep datasheet-plots timing-char
+.PHONY: typical test unit signoff generate layout pictures model-params model-sweep datasheet-plots timing-char \
+	standby-char
 
 # BENCHES AT THE TYPICAL CORNER, THREE SIM CALLS SIDE BY SIDE, THEN ONE RESULTS TABLE
 # The mismatch benches take SAMPLES fixed-seed samples here; signoff run takes each row's own count.
@@ -53,20 +55,35 @@ signoff: layout
 	for log in $$logs; do echo "== $$log"; cat $$log; done; \
 	exit $$status
 
-# SETUP, HOLD AND SHORTEST CLOCK-HIGH PHASE, ONE SIM CALL PER CORNER SIDE BY SIDE
+# SETUP, HOLD AND SHORTEST CLOCK-HIGH PHASE, EVERY DECK AT BOTH CORNERS, THREE RUNS AT A TIME
 # A search whose bracket ends hold no change prints no figure, and the missing figure fails the target.
+TIMING_PINS := cen wen a0 a1 a2 a3 d0 d15
+TIMING_BENCHES := $(foreach pin,$(TIMING_PINS),setup_hold_$(pin)_0 setup_hold_$(pin)_1) min_high
 timing-char: layout
-	@mkdir -p build/timing; pids=""; \
+	@mkdir -p build; status=0; \
+	signoff sim $(TIMING_CONFIG) $(TIMING_BENCHES) --corner $$(echo $(TIMING_CORNERS) | tr ' ' ,) -j 3 \
+		--out build/timing > build/timing.log 2>&1 || status=1; \
+	cat build/timing.log; \
 	for corner in $(TIMING_CORNERS); do \
-		signoff sim $(TIMING_CONFIG) setup_hold --corner $$corner -j 1 --out build/timing/$$corner \
-			> build/timing/$$corner.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for corner in $(TIMING_CORNERS); do \
-		echo "== $$corner"; cat build/timing/$$corner.log; \
-		for figure in setup_ns hold_ns min_high_ns; do \
-			grep -q "$$figure=" build/timing/$$corner.log || { echo "no $$figure at $$corner"; status=1; }; \
+		for bench in $(TIMING_BENCHES); do \
+			case $$bench in min_high) figures=min_high_ns ;; *) figures="setup_ns hold_ns" ;; esac; \
+			for figure in $$figures; do \
+				grep -Eq "^$$bench $$corner: (.*, )?$$figure=" build/timing.log \
+					|| { echo "no $$figure of $$bench at $$corner"; status=1; }; \
+			done; \
 		done; \
+	done; \
+	exit $$status
+
+# STANDBY CURRENT OF THE WHOLE MACRO AT EVERY CORNER, TWO RUNS AT A TIME
+# The deck prints macro_ua only from a settled run, and a missing figure fails the target.
+standby-char: layout
+	@mkdir -p build; status=0; \
+	signoff sim $(STANDBY_CONFIG) standby_macro --corner $$(echo $(CORNERS) | tr ' ' ,) -j 2 --out build/standby \
+		> build/standby.log 2>&1 || status=1; \
+	cat build/standby.log; \
+	for corner in $(CORNERS); do \
+		grep -q "^standby_macro $$corner: .*macro_ua=" build/standby.log || { echo "no macro_ua at $$corner"; status=1; }; \
 	done; \
 	exit $$status
 

@@ -328,16 +328,27 @@ def access_supply(arguments, rows, corners):
     if not lines:
         raise PlotError(f"{path}: no data rows")
     bar = limit(rows, "access_time", "max")
+    bar_corners = rows["access_time"].get("corners", [])
+    if len(bar_corners) != 1 or bar_corners[0] not in corners:
+        raise PlotError("the access_time row must name one corner of the configuration")
+    bar_corner = corners[bar_corners[0]]
+    supplies = [float(corner["vdd"]) for corner in corners.values()]
 
+    # The limit holds at one point only, and the model covers only the supplies of its block runs
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    axes.axvspan(min(supplies), max(supplies), color="0.92", label=f"specified supply, {min(supplies):g} to "
+                 f"{max(supplies):g} V")
     for corner, line in lines.items():
         line.sort()
         axes.plot([vdd for vdd, _ in line], [access for _, access in line], "o-", markersize=4, label=corner)
-    axes.axhline(bar, color="k", linestyle="--", linewidth=1, label=f"limit, {bar:g} ns")
+    axes.plot([bar_corner["vdd"]], [bar], "kv", markersize=8,
+              label=f"limit, at most {bar:g} ns at {bar_corner['process']}, {bar_corner['vdd']:g} V, "
+                    f"{bar_corner['temp']:g} C")
     axes.set_ylim(0, 1.15 * max(bar, max(access for line in lines.values() for _, access in line)))
+    axes.set_xlim(min(supplies) - 0.1, max(supplies) + 0.1)
     axes.set_xlabel("Supply (V)")
-    axes.set_ylabel("Access time, CLK to Q (ns)")
-    axes.set_title("Access time against supply", fontsize=10)
+    axes.set_ylabel("Model access time, CLK to Q (ns)")
+    axes.set_title("Access time of the real-number model against supply", fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -345,8 +356,8 @@ def access_supply(arguments, rows, corners):
     corner, (vdd, access) = max(((corner, entry) for corner, line in lines.items() for entry in line),
                                 key=lambda item: item[1][1])
     supplies = [vdd for line in lines.values() for vdd, _ in line]
-    summary = (f"{len(lines)} corners from {min(supplies):g} to {max(supplies):g} V, slowest {access:.3f} ns "
-               f"at {corner} {vdd:g} V (at most {bar:g}); from {path}")
+    summary = (f"model at {len(lines)} corners from {min(supplies):g} to {max(supplies):g} V, slowest "
+               f"{access:.3f} ns at {corner} {vdd:g} V (limit {bar:g} ns at {bar_corners[0]}); from {path}")
     return figure, summary
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-from sram_array import H, OUTPUT, ROOT, TAP_H, W
+from sram_array import CELL_HEIGHT, OUTPUT, ROOT, TAP_HEIGHT, CELL_WIDTH
 
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
@@ -43,15 +43,15 @@ def render(view, box, path, width):
 
 
 def main():
-    # ARRAY: wells, devices and bitlines
+    # ARRAY WITH WELLS, DEVICES AND BITLINES
     view = view_of(OUTPUT, {NWELL, DIFF, TAP, POLY, MET1})
     whole = view.active_cellview().cell.dbbox().enlarged(0.5, 0.5)
     render(view, whole, ROOT / "doc" / "sram_array.png", 1400)
 
-    # CELL: row 0, column 2 (not mirrored), with a margin that shows the shared edges
+    # Row 0, column 2 (not mirrored), with a margin that shows the shared edges
     view = view_of(OUTPUT, {NWELL, DIFF, TAP, POLY, LICON, LI1, MCON, MET1, VIA, MET2})
-    x0, y0 = 2 * W / 1000, (H + TAP_H) / 1000
-    cell = db.DBox(x0, y0, x0 + W / 1000, y0 + H / 1000).enlarged(0.4, 0.4)
+    x0, y0 = 2 * CELL_WIDTH / 1000, (CELL_HEIGHT + TAP_HEIGHT) / 1000
+    cell = db.DBox(x0, y0, x0 + CELL_WIDTH / 1000, y0 + CELL_HEIGHT / 1000).enlarged(0.4, 0.4)
     render(view, cell, ROOT / "doc" / "sram_cell.png", 1000)
 
 

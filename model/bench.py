@@ -59,6 +59,8 @@ def stage_parameters(values):
     w_low, w_high = values["vwl_low"], values["vwl_high"]
     params = {
         "RUN_VDD": v_low,
+        "FIT_VDD_MIN": min(v_low, v_high),
+        "FIT_VDD_MAX": max(v_low, v_high),
         "RUN_VWL": w_low,
         "CLK_WL_NS": mean("clk_wl", "low"),
         "CLK_WL_KNEE": knee(mean("clk_wl", "low"), v_low, mean("clk_wl", "high"), v_high),
@@ -76,6 +78,18 @@ def stage_parameters(values):
         raise BenchError(f"VWL at or above VDD in the stage runs ({w_low:.4f} V, {w_high:.4f} V)")
     params["DROOP_SCALE_PER_V"] = (droop_high / droop_low - 1.0) / (v_high - v_low)
     return params
+
+
+def macro_stages(values):
+    """The three stages measured on the macro, reduced as the model reports them: the two reads'
+    mean for the word-line stages and the slower read for SAE to Q."""
+    names = [f"macro_{stage}_read{bit}_ns" for stage in ("clk_wl", "wl_sae", "sae_q") for bit in (0, 1)]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError("reference deck printed no " + ", ".join(missing))
+    return {"clk_wl_ns": 0.5 * (values["macro_clk_wl_read0_ns"] + values["macro_clk_wl_read1_ns"]),
+            "wl_sae_ns": 0.5 * (values["macro_wl_sae_read0_ns"] + values["macro_wl_sae_read1_ns"]),
+            "sae_q_ns": max(values["macro_sae_q_read0_ns"], values["macro_sae_q_read1_ns"])}
 
 
 def corner_file(params, corner):
@@ -128,7 +142,7 @@ def main():
     stages = start_spice(stages_folder, spice_deck(STAGES_DECK, header, netlist))
     stage_values = printed_values(finish_spice(stages, stages_folder), "stages deck")
     reference = start_spice(reference_folder, spice_deck(REFERENCE_DECK, header, netlist))
-    finish_spice(reference, reference_folder)
+    macro = macro_stages(printed_values(finish_spice(reference, reference_folder), "reference deck"))
     measured = printed_values(run([sys.executable, str(ROOT / "measure" / "access.py"), str(reference_folder)],
                                   folder, "measure/access.py"), "measure/access.py")
     if "access_ns" not in measured:
@@ -152,6 +166,7 @@ def main():
     print(f"access_error_pct = {error_pct:.3f}")
     for name in ("clk_wl_ns", "wl_sae_ns", "sae_q_ns"):
         print(f"{name} = {model[name]:.4f}")
+        print(f"macro_{name} = {macro[name]:.4f}")
     print(f"droop_code{TRIM_CODE}_mv = {params['DROOP_' + TRIM_CODE + '_MV']:.2f}")
 
 

@@ -14,9 +14,6 @@ module sram16x16 (
 
 `include "sram16x16_corner.svh"
 
-    localparam real VDD_MIN = 1.3;  // the stage fits hold from 1.3 to 1.95 V
-    localparam real VDD_MAX = 1.95;
-
     // STAGE EQUATIONS
     // Each stage goes as 1 / (V - Vknee), fitted through the two block runs of its corner.
     // The droop at every code scales with the supply as the chosen code's does between the runs
@@ -66,7 +63,7 @@ module sram16x16 (
         wen_l = WEN;
         a_l = A;
         d_l = D;
-        supply_ok = VDD >= VDD_MIN && VDD <= VDD_MAX && ^TRIM !== 1'bx;
+        supply_ok = VDD >= FIT_VDD_MIN && VDD <= FIT_VDD_MAX && ^TRIM !== 1'bx;  // the supplies of the block runs
 
         if (cen_l === 1'b0 && wen_l === 1'b1) begin
             if ($isunknown(a_l) || !supply_ok)

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -8,21 +9,32 @@ from bench import BenchError, printed_values
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
-SUPPLIES = [round(1.30 + 0.05 * step, 2) for step in range(14)]  # 1.30 to 1.95 V
+SUPPLIES = [round(1.40 + 0.05 * step, 2) for step in range(12)]  # 1.40 to 1.95 V, the specified range
 SOURCES = [ROOT / "model" / "sram16x16.sv", ROOT / "model" / "access_tb.sv"]
+PARAMETER = re.compile(r"^localparam real (\w+) = ([-+0-9.eE]+);$", re.MULTILINE)
+
+
+def fitted_range(text, source):
+    """The supplies between the two block runs of a corner, outside which the model gives X."""
+    values = {name: float(value) for name, value in PARAMETER.findall(text)}
+    try:
+        return values["FIT_VDD_MIN"], values["FIT_VDD_MAX"]
+    except KeyError as missing:
+        raise BenchError(f"{source}: no {missing}; make model-params writes it") from None
 
 
 def sweep(corner, work):
     parameters = ROOT / "model" / "corners" / f"{corner}.svh"
     if not parameters.is_file():
         raise BenchError(f"{parameters}: missing; make model-params writes it")
+    low, high = fitted_range(parameters.read_text(), parameters)
     folder = work / corner
     folder.mkdir()
     shutil.copy(parameters, folder / "sram16x16_corner.svh")
     subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "model.vvp")]
                    + [str(source) for source in SOURCES], check=True)
     rows = []
-    for vdd in SUPPLIES:
+    for vdd in [vdd for vdd in SUPPLIES if low - 1e-9 <= vdd <= high + 1e-9]:
         out = subprocess.run(["vvp", "-n", str(folder / "model.vvp"), f"+vdd={vdd}"], capture_output=True,
                              text=True, check=True).stdout
         values = printed_values(out, f"model at {corner}, {vdd} V")

@@ -54,7 +54,8 @@ def check_points(name, points):
             assert t1 - t0 == pytest.approx(BENCH.EDGE_NS, abs=1e-9), f"{name}: edge at {t0} ns"
 
 
-@pytest.mark.parametrize("name", ["pattern.sp", "critical.sp", "access.sp", "power.sp"])
+@pytest.mark.parametrize("name", ["pattern.sp", "critical.sp", "access.sp", "power.sp", "early_inputs.sp",
+                                  "standby_macro.sp"])
 def test_every_edge_of_a_deck_takes_the_rise_time(name):
     sources = pwl_points(BENCH.OUTPUTS[name]())
     assert any(source == "Vclk" for source, _ in sources)

@@ -7,7 +7,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from bench import BenchError, corner_file, knee, printed_values, stage_parameters  # noqa: E402
+from bench import BenchError, corner_file, knee, macro_stages, printed_values, stage_parameters  # noqa: E402
+from sweep import fitted_range  # noqa: E402
 
 
 def delay(t0, v0, k, v):
@@ -68,6 +69,12 @@ def test_parameters_at_a_corner_above_the_second_supply():
     assert params["CLK_WL_KNEE"] == pytest.approx(0.9)
 
 
+def test_fitted_supply_range_is_that_of_the_two_runs_in_either_order():
+    for low, high in ((1.4, 1.95), (1.95, 1.4)):
+        params = stage_parameters(stage_run(low=low, high=high))
+        assert (params["FIT_VDD_MIN"], params["FIT_VDD_MAX"]) == (pytest.approx(1.4), pytest.approx(1.95))
+
+
 def test_missing_figure_fails():
     values = stage_run()
     del values["sae_q_read0_high_ns"]
@@ -103,6 +110,25 @@ def test_model_reads_back_at_its_equations(tmp_path):
     assert values["access_ns"] == pytest.approx(3.6, abs=2e-3)
 
 
+
+@pytest.mark.parametrize("vdd", ["1.35", "2.0"])
+def test_model_refuses_a_supply_outside_its_runs(tmp_path, vdd):
+    params = stage_parameters(stage_run())
+    (tmp_path / "sram16x16_corner.svh").write_text(corner_file(params, "test"))
+    sources = [str(ROOT / "model" / "sram16x16.sv"), str(ROOT / "model" / "access_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(tmp_path / "m.vvp")] + sources, check=True)
+    result = subprocess.run(["vvp", "-n", str(tmp_path / "m.vvp"), f"+vdd={vdd}"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "read xxxx where ffff was written" in result.stdout + result.stderr
+
+
+def test_sweep_takes_the_fitted_range_from_the_corner_file():
+    text = corner_file(stage_parameters(stage_run(low=1.8, high=1.4)), "test")
+    assert fitted_range(text, "test") == (pytest.approx(1.4), pytest.approx(1.8))
+    with pytest.raises(BenchError, match="FIT_VDD_MAX"):
+        fitted_range(text.replace("FIT_VDD_MAX", "OTHER"), "test")
+
+
 def test_droop_scale_from_the_two_runs():
     values = stage_run()
     values["vwl_high"] = values["vdd_high"] - 0.2  # droop 0.1 V at 1.4 V, 0.2 V at 1.95 V
@@ -115,3 +141,20 @@ def test_word_line_above_supply_fails():
     values["vwl_low"] = values["vdd_low"] + 0.01
     with pytest.raises(BenchError, match="VWL"):
         stage_parameters(values)
+
+
+# STAGES ON THE MACRO
+
+def test_macro_stages_take_the_mean_and_the_slower_read():
+    values = {"macro_clk_wl_read0_ns": 2.0, "macro_clk_wl_read1_ns": 1.0, "macro_wl_sae_read0_ns": 0.8,
+              "macro_wl_sae_read1_ns": 1.2, "macro_sae_q_read0_ns": 0.6, "macro_sae_q_read1_ns": 0.9}
+    stages = macro_stages(values)
+    assert stages == {"clk_wl_ns": pytest.approx(1.5), "wl_sae_ns": pytest.approx(1.0), "sae_q_ns": pytest.approx(0.9)}
+    values["macro_sae_q_read0_ns"], values["macro_sae_q_read1_ns"] = 0.9, 0.6
+    assert macro_stages(values)["sae_q_ns"] == pytest.approx(0.9)
+
+
+def test_macro_stage_missing_fails():
+    with pytest.raises(BenchError, match="macro_wl_sae_read1_ns"):
+        macro_stages({"macro_clk_wl_read0_ns": 2.0, "macro_clk_wl_read1_ns": 1.0, "macro_wl_sae_read0_ns": 0.8,
+                      "macro_sae_q_read0_ns": 0.6, "macro_sae_q_read1_ns": 0.9})
