@@ -8,10 +8,10 @@ Every word-line driver sources from VWL, which ``wl_droop`` holds below VDD by a
 TRIM1 and TRIM0. The droop is made as a fixed fraction of the overdrive of a long PMOS whose gate
 sits on VSS:
 
-- Two saturated PMOS units (0.5/20 um) set a bias current that follows the square of VDD - |Vtp|.
+- Two saturated PMOS units (0.5/20 um) set a bias current that follows the square of VDD - \|Vtp\|.
 - NMOS mirror units copy it into six triode PMOS units of the same size, which sit between VDD
   and the reference node. Since the same unit carries and sets the current, mobility and threshold
-  cancel to first order. The droop is then a fraction of VDD - |Vtp| that depends only on the
+  cancel to first order. The droop is then a fraction of VDD - \|Vtp\| that depends only on the
   current ratio, so it rises with temperature and follows process with a gain of about 0.3.
 - The triode units carry the replica current plus one unit on TRIM0 and two on TRIM1. Code 01,
   10 and 11 give about 0.18, 0.29 and 0.42 of the overdrive.

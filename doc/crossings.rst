@@ -1,10 +1,12 @@
 Corner crossings
 ================
 
-The locked corners put each process skew at the temperature where its own fight is hardest: sf
-(fast NMOS, slow PMOS) at 85 C for the read and fs (slow NMOS, fast PMOS) at -20 C for the write,
-with ss and ff at their usual ends. The specification covers 1.4 to 1.95 V and -20 to 85 C, so we
-also ran the macro at four points that the locked corners leave out:
+The locked corners put sf (fast NMOS, slow PMOS) at 85 C and fs (slow NMOS, fast PMOS) at -20 C,
+with ss and ff at their usual ends. On the cell as built the read is hardest at sf and -20 C and
+the write at fs and 85 C, the reverse of what those corners assumed, so every margin row, the
+write margin under the VWL dip and the sag rows run their corners at both -20 and 85 C. The
+specification covers 1.4 to 1.95 V and -20 to 85 C, so we also ran the macro at four points that
+the locked corners leave out:
 
 - sf at -20 C, 1.4 V
 - fs at 85 C, 1.4 V

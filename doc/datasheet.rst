@@ -101,33 +101,74 @@ Symbol            Parameter                             ss_cold    ff_hot     So
 ================= ===================================== ========== ========== ====================
 tSU               setup of CEN, WEN, A, D before CLK    -0.20 ns   -0.10 ns   timing notes
 tH                hold of CEN, WEN, A, D after CLK      0.45 ns    0.20 ns    timing notes
-tCKH (measured)   shortest CLK high phase that writes   1.25 ns    0.45 ns    timing notes
-tCKH              CLK high phase, specified minimum     4 ns       4 ns       see below
+tCKH (measured)   shortest CLK high phase that writes   1.25 ns    0.425 ns   timing notes
+tCKH              CLK high phase, specified minimum     4 ns       4 ns       timing notes
 tACC              CLK to Q, far word and column         3.84 ns    1.30 ns    access row, model bench
 tCYC              cycle time as verified                20 ns      20 ns      pattern row
 ================= ===================================== ========== ========== ====================
 
 ss_cold is ss, 1.4 V, -20 C and ff_hot is ff, 1.95 V, 85 C. A negative setup time means that an
-input may still change after the rising edge. tACC at ss_cold is the ``access_time`` row on the
-extracted array, and at ff_hot the macro reference of the model bench (``doc/model_notes.rst``).
-Every corner wrote and read the checkerboard pattern at a 20 ns cycle with a 10 ns high phase, and
-shorter cycles are not characterised.
+input may still change after the rising edge. Setup and hold were measured for each input (CEN,
+WEN, each address bit, D0 and D15) going to each level, and every class has the same worst figures,
+set by an input falling into the window. The inputs may change again from 0.3 ns after the falling
+edge (the ``early_inputs`` row). tACC at ss_cold is the ``access_time`` row on the extracted array,
+and at ff_hot the macro reference of the model bench (``doc/model_notes.rst``). Every corner wrote
+and read the checkerboard pattern at a 20 ns cycle with a 10 ns high phase, and shorter cycles are
+not characterised. The specified minimum high phase is larger than the measured one, because at
+the measured one the cell is written from the floating bitline (``doc/timing_notes.rst``).
 
-At the measured shortest high phase the write driver turns off before word line 15 is up, and the
-cell is written from the level left on the floating bitline before precharge returns
-(``doc/timing_notes.rst``). The specified minimum high phase is therefore 4 ns, about twice the
-1.95 ns that word line 15 takes to reach half its level at ss_cold, so that the driver and the word
-line overlap for about 2 ns.
+Supply current
+--------------
 
-Timing notes
-~~~~~~~~~~~~
+In standby the clock is stopped low and CEN is high. The whole macro then draws the droop stage's
+bias, which holds VWL at its level, and the leakage of the periphery and the array. The array and
+its precharge alone draw far less (the ``standby_current`` row, 0.03 uA at ff_hot).
 
-SAE fires late. On the extracted array at ss_cold, word line 15 reaches half its level about
-1.96 ns after the clock edge and SAE rises about 2.95 ns after it, when the low bitline is within
-10 mV of ground, so the differential at SAE is the whole swing. The nominal differential passes
-100 mV about 0.83 ns earlier, so an SAE fired there would save about 0.8 ns of the 3.84 ns access
-time (``doc/sense_notes.rst``). The access time holds its limit by 4.2 ns, so the timing stays as
-it is.
+========= ============ ============= ==================
+Corner    Whole macro  Droop stage   Array and
+          (uA)         (uA)          periphery (uA)
+========= ============ ============= ==================
+tt        14.06        14.03         0.03
+ss_cold   3.33         3.32          0.003
+ff_hot    26.00        20.77         5.23
+sf_hot    4.23         4.15          0.08
+fs_cold   4.58         4.57          0.005
+========= ============ ============= ==================
+
+These come from ``make standby-char`` (``bench/standby_macro.sp``, a settled transient of the
+whole macro with every cell and output latch set, averaged over 200 to 600 ns) on commit
+9d48ed9 (run from its files before the commit), 2026-12-26. At ff_hot 5.2 uA flows outside the droop stage, against 0.03 uA
+in the array (``standby_current``), so nearly all of it is leakage of the periphery. The active power at 1.8 V, tt, 25 C and one access per 50 ns is
+the ``active_power`` row below.
+
+Views
+-----
+
+============================ ============================================================
+View                         Delivered
+============================ ============================================================
+Transistor netlist (SPICE)   ``netlist/``, one block a file, the top level ``sram16x16``
+GDS                          the bit-cell array only (``layout/sram_array.py``, ``make layout``)
+Extracted netlist            of the array only, with wiring capacitance
+Real-number model            ``model/sram16x16.sv`` with a parameter file for each corner
+LEF abstract                 not yet
+Liberty timing model         not yet
+============================ ============================================================
+
+Known limitations
+-----------------
+
+- Only the bit-cell array is drawn. The droop stage, row decoder, precharge, write drivers, sense
+  amplifiers, replica timing and control are schematics with estimated wire loads, and the macro
+  has no layout of its own, so no area, LEF or Liberty is given yet.
+- The cycle time is verified only at 20 ns, with a 10 ns clock-high phase.
+- Q is characterised into 10 fF, with inputs driven through 200 ohm with 0.2 ns edges.
+- The standby current at ff_hot is dominated by the droop stage's bias and by PMOS leakage in the
+  periphery. There is no sleep mode yet.
+- Items open in ``signoff/pending``: nothing compares the drawn array with the kit's cells by
+  signoff's own check, the extracted array carries the same wiring capacitance at every corner,
+  the stock flow times both Liberty corners with one set of parasitics, and a cell that no deck
+  writes or sets can start near mid-rail in an operating point.
 
 Specification
 -------------
@@ -297,8 +338,8 @@ Both limits hold at every code, and code 10 keeps 247.2 mV and 196.9 mV.
 
 .. image:: margins_trim.png
 
-The droop rises with temperature at every code, so the assist never grows toward cold, where
-the write is hardest. At code 10 it runs from 104 to 146 mV at ss and from 100 to 153 mV at ff over
+The droop rises with temperature at every code, so the assist never grows toward cold, where a
+droop that followed the PMOS threshold would starve the write. At code 10 it runs from 104 to 146 mV at ss and from 100 to 153 mV at ff over
 -20 to 85 C at 1.4 V, and from 198 to 250 mV at tt and 1.8 V.
 
 .. image:: droop_temperature.png

@@ -20,7 +20,7 @@ subcircuit only in case, along with devices other than nfet_01v8 and pfet_01v8, 
 areas and ``m=`` on own subcircuits.
 
 Precharge released as the word line was still falling
-----------------------------------------------------
+-----------------------------------------------------
 
 With the control working, the tt critical run put the 50% point of PCHB falling at 30.62 ns and
 that of the far end of WL15 at 30.63 ns, after the clock fall at 30.0 ns. The delay chain that
@@ -233,3 +233,81 @@ A macro run of ngspice holds 2.5 to 3 GB (2.9 GB for the model bench's macro rea
 characterisation runs and two one-off pattern runs side by side, the kernel killed both pattern
 runs for memory. Fix: the model bench runs its block
 deck and its macro read one after the other, so a CI worker holds one macro run at a time.
+
+BIST compare too early for the access limit
+-------------------------------------------
+
+The collar compared Q at the falling edge half a period after the macro took the read, and the
+flow passed only because its constraints took the measured 3.84 ns as the macro's access time.
+Timing the routed collar of commit 2729c85 again with the access time at the specification's
+8 ns left -2.508 ns of setup at the slow Liberty corner, so a macro within its limit could have
+been misread. Fix: the falling edge after a read copies it into check registers, and Q is compared
+at the next rising edge, a full period after the read was taken. The constraints take the 8 ns
+limit. ``python3 flow/run.py`` with ``SIGNOFF_DIR=build/work/logic/flow``, run on the files of
+commit c4a6fad before the commit, gave slack_slow_ns = 0.881 and slack_fast_ns = 0.198 with no route violations,
+and 8.514 ns of setup slack on Q at the slow corner.
+
+Reset test blind to a missing reset
+-----------------------------------
+
+With the reset of ``running`` removed, the collar wrote the macro after reset without a start,
+and both logic benches still passed. The reset test looked only for unknown outputs over three
+falling edges after release, and Icarus takes the unknown ``running`` down the branch that drives
+CEN to a known 0. Fix: the reset test holds start low for 24 cycles after release and counts every
+sample with CEN low and every change of done or fail as a failure. ``python3 bench/logic.py`` on a
+copy of the files of commit c4a6fad with ``tests/faults/bist_running_reset_missing.patch``
+applied gave failures = 49 and unknown_outputs = 3, and ``tests/test_logic_bench.py`` makes the
+same check. The resets of ``element``, ``count``, ``second`` and ``start_q`` cannot be seen at the
+pins, because a start loads the first three and ``start_q`` takes start's low level at the first
+falling edge after release.
+
+Array bench read one value with RBL held
+----------------------------------------
+
+The array's own bench read only a 0 from the far cell of column 15, with RBL and the other
+bitlines held at VDD through 1 kOhm. In the extracted array BLB15 carries 5% more junction area
+and 12% more junction perimeter than BL15, and BL15 alone couples to RBL (0.24 fF), so the read of
+a 1, where BLB15 must fall while RBL falls beside BL15, was never simulated. Fix: the deck reads
+both values in two runs, DWL rises with word line 15 so that the replica cells discharge RBL from
+VDD, every bitline floats from its precharge level, and column 14 holds the opposite of the far
+cell, so BLB14 (0.31 fF to BLB15) falls in the read of a 0. The row takes the smaller
+differential. ``signoff sim signoff/sram_array.toml array_read --corner ss_cold``, run on the
+files of commit 9d48ed9 before the commit, gave 583.95 mV for the 0 and 554.56 mV for the 1. A one-off ngspice
+run of the old deck on the same extracted netlist and corner gave 603.0 mV.
+
+Model fast because the cells lacked their drawn junctions
+---------------------------------------------------------
+
+The model was 3.6 to 7.2% fast at every corner, and its stages deck gave 0.888 ns from word line 15
+to SAE at ss_cold where the macro took 0.97 to 1.00 ns. The schematic cells carried 0.1856 um2 on
+each bitline-side drain, while the extraction of the drawn array gives 0.3936 um2 (half of a
+contact island shared with the mirrored neighbour), so RBL and the bitlines of every block deck had
+less than half of their junction. The macro decks did not see it, since they hold the extracted
+array. Fix: ``sram_cell`` and ``sram_replica_cell`` take the junction areas and perimeters of an
+interior cell of the extraction on all six devices, and LVS of the array still matches. The
+stages deck then gave 0.922 ns at ss_cold against 0.965 ns on the macro, the model came within 2.7
+to 6.5%, and the sense margin fell by about 105 mV at both sense corners, still far above its
+limit (``doc/model_notes.rst``, ``doc/sense_notes.rst``).
+
+Model answered outside its runs
+-------------------------------
+
+The model read and wrote at any supply from 1.3 to 1.95 V, and the datasheet's access curve went
+down to 1.3 V, although the stages were simulated only at the corner's supply and at the other end
+of the range (1.4 and 1.95 V, or 1.8 and 1.4 V at tt). Below 1.4 V the curve was an extrapolation
+through the knee voltages. Fix: the parameter file carries the two supplies of its runs, the model
+gives X outside them, and ``make model-sweep`` covers only that span. The curve is labelled as the
+model's, and the access limit is drawn at its own point (ss, 1.4 V, -20 C).
+
+Sense bench dominated CI
+------------------------
+
+With 15 full amplifiers as the SAE load and eight bisection steps, a sense run took about 2 min
+under CI's load, so the two sense rows cost 197 of the 331 CPU-min in the CI run of 2a1ce7c, which
+took 43 min 24 s on 8 cores. Fix: one 72 fF capacitor stands for the other 15 amplifiers, the
+offset is bisected in six steps, and each offset transient ends 0.4 ns after SAE
+(``doc/sense_notes.rst``), so a run takes about 20 s. The pattern deck also takes steps of up to 1
+ns between edges, which moved its Q edges by 10 ps at most at tt and by -12 to +105 ps at ss_cold
+against 0.2 ns steps (one-off pairs of runs from the same run folders, 32 edges each), far inside
+the 16 ns before its sample points. The clean-clone CI of d38230a then took 24 min 37 s, and
+``make typical`` 10 min 8 s on an idle machine.

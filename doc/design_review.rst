@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design by readers who had no part in it, working concrete cases
 through it from single-device operating points and hand calculation. A second review of the plan
 added the cases C1 to C3. A review of the first cut as built added E1 to E3, and a review of the
-plan for the drawn array, the model and the logic added D1 to D5. The table keeps each fault found, the fix taken and what covers it now.
-Where the cover is a pending row, the fault is not yet shown closed.
+plan for the drawn array, the model and the logic added D1 to D5, and a review of the drawn array,
+the model, the logic and the datasheet as built added F1 to F10. The table keeps each fault found,
+the fix taken and what covers it now. Where the cover is a pending row, the fault is not yet shown
+closed.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +72,8 @@ Where the cover is a pending row, the fault is not yet shown closed.
      - The latches are open only while CLK is low and PCHB is low. PCHB falls after a copy of the
        decoder path and the far word line, plus four inverters of margin, has seen WLEN fall.
        WREN falls with WLEN. The pattern bench changes A, D and WEN 1 ns after each rising edge.
-     - ``pattern`` (function_tt, function_corners). The BIST's falling-edge registers are not
-       built yet; the rule is in the logic's pending entry.
+     - ``pattern`` (function_tt, function_corners), and ``early_inputs`` at every corner, which
+       moves A, D and WEN 0.3 ns after the falling edge (see F6).
    * - C2
      - Word-line charging dips VWL well below its DC level, so a write after reads sees less
        margin than the DC write_margin sweep.
@@ -166,3 +168,89 @@ Where the cover is a pending row, the fault is not yet shown closed.
      - ``signoff/sram_array.toml`` lists ``sram_cell`` and ``sram_replica_cell`` with their
        schematics. Only the array is drawn as a top cell, with its taps inside.
      - LVS of ``sram_array`` in its own configuration.
+   * - F1
+     - The schematic cells carried 0.1856 um2 on each bitline-side drain against 0.3936 um2 in
+       the extracted array, so every block deck had half of the bitlines' and RBL's junction.
+       The stages deck gave 0.888 ns from word line to SAE where the macro took 0.97 to 1.00 ns,
+       and the model was 3.6 to 7.2% fast at every corner.
+     - hides timing in the block decks
+     - ``sram_cell`` and ``sram_replica_cell`` take the junctions of an interior cell of the
+       extraction; LVS of the array still matches. The model bench also measures its three
+       stages on the macro with the extracted array.
+     - ``model`` bench (stage rows, ``model_access``, ``macro_*`` figures), sense rows. The
+       block and macro stages at every corner are in ``doc/model_notes.rst`` (0.922 against
+       0.965 ns from word line to SAE at ss_cold).
+   * - F2
+     - On the cell as built the read is hardest at sf and -20 C and the write at fs and 85 C, but
+       ``write_margin_dip`` ran only at -20 C and the sag rows only at 85 C.
+     - hides a failure
+     - The three rows run their corners at both -20 and 85 C. Notes that put the read's worst
+       point hot or the write's cold are corrected.
+     - ``write_margin_dip`` (fs at 85 C gave 159.4 mV before CI), ``sag_headroom`` and
+       ``sag_errors`` (sf at -20 C gave 95.5 mV and no error before CI).
+   * - F3
+     - ``bench/setup_hold.sp`` moved only the address bits and D15 together, while the datasheet
+       and the SDC gave setup and hold for CEN, WEN, A and D.
+     - unverified datasheet figures
+     - One deck a pin and level under ``bench/timing/``: CEN, WEN, A0 to A3, D0 and D15, each
+       going to 0 and to 1, with its own pass test, and the high-phase deck.
+     - ``make timing-char`` (outside CI), ``doc/timing_notes.rst``. Every class gives the same
+       worst figures, which the datasheet and the SDC take.
+   * - F4
+     - The SDC took the measured 3.84 ns as the macro's access time, while the collar's compare
+       at the falling edge tolerated about 5.5 ns, so a macro within its 8 ns limit could make
+       the BIST misread.
+     - breaks function within the limit
+     - Q is compared at the rising edge a full period after the read, and the SDC takes the
+       specification's 8 ns.
+     - ``flow_slack_slow`` and ``flow_slack_fast`` with the 8 ns access time; a test checks that
+       the SDC's access time equals the locked limit.
+   * - F5
+     - With the reset of ``running`` removed, the collar wrote the macro after reset without a
+       start, and both logic benches passed.
+     - hides a failure
+     - The reset test holds start low for 24 cycles and counts every access and every change of
+       done or fail. The resets of ``element``, ``count``, ``second`` and ``start_q`` cannot be
+       seen at the pins, as a start loads them.
+     - ``logic_bench`` and ``logic_reset``; ``tests/test_logic_bench.py`` applies
+       ``tests/faults/bist_running_reset_missing.patch`` to a copy and requires a failure.
+   * - F6
+     - The BIST launches A, D and WEN about 0.5 ns after the falling edge at its fast corner, and
+       no transistor deck moved inputs that soon. The logic bench's survival check read the
+       model's storage and could not fail.
+     - unverified latch timing
+     - A short macro deck moves A, D and WEN 0.3 ns after the falling edge of a write, into a
+       write and a read of other words, and reads all three back. The survival check is removed.
+     - Own row ``early_inputs`` (48 bits) at every corner.
+   * - F7
+     - The model read and wrote down to 1.3 V although its stages ran only at the corner's supply
+       and the other end of the range, and the access curve showed the model as the access time
+       with the 8 ns limit drawn at every supply.
+     - misleading datasheet curve
+     - The model gives X outside the supplies of its block runs, and the sweep covers only those.
+       The curve is labelled as the model's, marks the specified supply range and draws the limit
+       at its own point.
+     - ``tests/test_model_bench.py`` (a supply outside the runs reads X), ``doc/access_supply.png``.
+   * - F8
+     - ``bench/array_read.sp`` read only a 0 on BL15, with RBL held at VDD, although BLB15
+       carries more junction than BL15 and BL15 alone couples to RBL.
+     - hides a failure
+     - The array bench reads both values with every bitline floating from VDD, and DWL's replica
+       cells pull RBL down as in a read. The row takes the smaller differential.
+     - Row ``array_read`` of ``signoff/sram_array.toml``.
+   * - F9
+     - The datasheet gave only the array's 0.03 uA as standby current, and no views or known
+       limitations.
+     - misleads the user
+     - A settled transient of the whole macro at every corner (``make standby-char``), a table of
+       views delivered and a section of known limitations. The timing reasoning moved to the
+       timing notes.
+     - ``doc/datasheet.rst``.
+   * - F10
+     - Documents disagreed with the runs (margins "more than twice their limits", C1's cover, the
+       sense notes' table, shared contacts at the array's edges, two reST errors), and the
+       README read as a log.
+     - misleads the reader
+     - Each statement corrected against its run, the README's history moved to the design notes,
+       and the layout script's single-letter constants and colon chains reworded.
+     - The documents, checked with docutils for reST errors.

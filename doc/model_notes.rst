@@ -5,7 +5,7 @@ Real-number model
 ``real``. It stores the 16 words, latches CEN, WEN, A and D at the rising edge of CLK, writes the
 latched word at the falling edge (the word line is on for the whole high phase), and drives each
 bit of Q a read's access time after the rising edge. A read of an unwritten word, an unknown
-address, an unknown enable or a supply outside 1.3 to 1.95 V gives X on Q. A write that might have
+address, an unknown enable or a supply outside the two supplies of its corner's block runs gives X on Q. A write that might have
 happened with an unknown enable makes its word X, and one with an unknown address or a supply out
 of range makes every word X.
 
@@ -29,7 +29,9 @@ SAE to Q     T3 (V0 - K3) / (V - K3), T3 and K3 for Q rising or      sense ampli
 V0 and W0 are VDD and VWL of the run at the corner's supply. Each knee K comes from the same stage
 at the other end of the supply range (1.95 V for corners at 1.4 V, 1.4 V for tt and ff_hot), so
 the equation passes through both runs. The droop at each code is the stage's VDD - VWL at the
-corner's supply, scaled with the supply as code 10's droop scales between the two runs.
+corner's supply, scaled with the supply as code 10's droop scales between the two runs. The model
+holds only between the two runs (``FIT_VDD_MIN`` and ``FIT_VDD_MAX`` of the parameter file), so
+1.4 to 1.95 V at ss_cold, ff_hot, sf_hot and fs_cold and 1.4 to 1.8 V at tt, and gives X outside.
 
 Parameters and the model bench
 ------------------------------
@@ -47,58 +49,66 @@ runs that deck and then ``bench/model_reference.sp`` through signoff's header an
 (the reference holds the macro with the extracted array and reads a 1 and a 0 from the far word
 and column), writes the corner's parameters to ``sram16x16_corner.svh`` in its run folder,
 compiles the model with ``model/access_tb.sv`` in Icarus, and prints the model's access time, the
-transistor figure from ``measure/access.py`` and the error, and the model's three stages.
+transistor figure from ``measure/access.py`` and the error, and the model's three stages beside
+the same stages measured on the macro (``macro_clk_wl_ns``, ``macro_wl_sae_ns``,
+``macro_sae_q_ns``).
 ``make model-params`` runs the bench at every corner and copies the five parameter files to
 ``model/corners/``, where the logic bench and the supply sweep take them.
 
 Results
 -------
 
-``make model-params`` on 2026-12-25, with the decks and model of commit 8f53c12:
+The runs of ``make model-params`` (one corner at a time), 2026-12-26, on the decks and cells of
+commit 9d48ed9, run from its files before the commit (the cells with the drawn array's
+junctions). The stages run on the blocks of ``bench/model_stages.sp``, and the macro columns are the same three stages measured by the
+reference deck on the macro with the extracted array (``macro_*`` figures of the model bench),
+reduced as the model reports them (the two reads' mean for the first two stages and the slower
+read for SAE to Q).
 
-========= ======== ========== ======== ========= ========= ========= =======
-Corner    Model    Macro      Error    CLK to WL WL to SAE SAE to Q  Droop
-          (ns)     (ns)       (%)      (ns)      (ns)      (ns)      (mV)
-========= ======== ========== ======== ========= ========= ========= =======
-tt        1.577    1.671      5.6      0.863     0.369     0.345     220.8
-ss_cold   3.732    3.871      3.6      1.950     0.888     0.894     104.1
-ff_hot    1.206    1.299      7.2      0.670     0.286     0.251     295.2
-sf_hot    2.564    2.685      4.5      1.364     0.608     0.592     142.9
-fs_cold   2.882    3.052      5.6      1.534     0.699     0.650     107.9
-========= ======== ========== ======== ========= ========= ========= =======
+========= ======= ======= ===== ============= ============= ============= =======
+Corner    Model   Macro   Error CLK to WL     WL to SAE     SAE to Q      Droop
+          (ns)    (ns)    (%)   blocks/macro  blocks/macro  blocks/macro  (mV)
+========= ======= ======= ===== ============= ============= ============= =======
+tt        1.587   1.671   5.0   0.863 / 0.903 0.381 / 0.408 0.344 / 0.352 220.8
+ss_cold   3.767   3.871   2.7   1.950 / 1.972 0.922 / 0.965 0.895 / 0.890 104.1
+ff_hot    1.214   1.299   6.5   0.670 / 0.735 0.293 / 0.307 0.251 / 0.257 295.2
+sf_hot    2.582   2.685   3.8   1.364 / 1.390 0.625 / 0.685 0.593 / 0.585 142.9
+fs_cold   2.914   3.052   4.5   1.534 / 1.598 0.729 / 0.785 0.651 / 0.665 107.9
+========= ======= ======= ===== ============= ============= ============= =======
 
-The model is 3.6 to 7.2% fast at every corner, against the 15% that ``model_access`` allows. The
-stage rows hold the ss_cold stages to the access budget (2.3, 1.0 and 1.2 ns).
+The model is 2.7 to 6.5% fast at every corner, against the 15% that ``model_access`` allows. The
+stage rows hold the ss_cold block stages to the access budget (2.3, 1.0 and 1.2 ns).
 
-At ss_cold the macro's own access bench (CI run of d38230a) gives 1.975 ns from CLK to WL15, 0.97
-to 1.00 ns from WL15 to SAE and 0.89 ns from SAE to Q. The stages deck agrees within 25 ps on the
-first and last stage but gives 0.89 ns for the second, so most of the model's error lies between
-the word line and SAE. The deck holds schematic cells on the dummy row and the replica column with
-the extracted wire capacitance, where the macro holds the extracted array. We have not traced the
-difference further, and the drawn replica column's diffusion on RBL is the likeliest cause. On the
-macro, the word-line-to-SAE stage
-therefore sits at its 1.0 ns budget at ss_cold, and its row, which judges the model, has 0.11 ns
-of slack.
+Before the cells took the drawn array's junctions, the stages deck gave 0.888 ns from word line to
+SAE at ss_cold and the model was 3.6 to 7.2% fast. The schematic cells then carried 0.1856 um2 on
+each bitline-side drain against 0.3936 um2 in the extracted array, so RBL and the bitlines had
+less than half of their junction capacitance in the block runs. With the extracted junctions the
+stage is 0.922 ns, and 43 ps of it still separates the blocks from the macro at ss_cold (14 to 60
+ps at the other corners). The clock-to-word-line stage differs by 22 to 65 ps. The block deck
+takes the word lines' and RBL's wiring as lumped capacitance to ground, and the cells of the edge
+rows carry larger junctions (0.4736 um2 on the bitline side) than the interior cell that the
+schematic copies. We have not traced the rest further. On the macro, word line to SAE takes
+0.965 ns at ss_cold against its 1.0 ns budget; the stage row judges the block figure, 0.922 ns.
 
 Access time against supply
 --------------------------
 
-``make model-sweep`` runs the model at each corner from 1.3 to 1.95 V in 50 mV steps into
-``build/model/access_supply.csv``, and ``make datasheet-plots`` draws it (``doc/access_supply.png``).
-On 2026-12-25, from the parameter files above:
+``make model-sweep`` runs the model at each corner in 50 mV steps over the supplies that its block
+runs cover into ``build/model/access_supply.csv``, and ``make datasheet-plots`` draws it
+(``doc/access_supply.png``). On 2026-12-26, from the parameter files above:
 
-========= ======== ======== ======== ========
-Corner    1.3 V    1.4 V    1.8 V    1.95 V
-========= ======== ======== ======== ========
-tt        3.36     2.74     1.58     1.35
-ss_cold   4.91     3.73     1.85     1.56
-ff_hot    2.42     2.09     1.38     1.21
-sf_hot    3.04     2.56     1.54     1.34
-fs_cold   3.60     2.88     1.56     1.33
-========= ======== ======== ======== ========
+========= ======== ======== ========
+Corner    1.4 V    1.8 V    1.95 V
+========= ======== ======== ========
+tt        2.76     1.59     X
+ss_cold   3.77     1.93     1.63
+ff_hot    2.11     1.37     1.21
+sf_hot    2.58     1.60     1.40
+fs_cold   2.91     1.62     1.39
+========= ======== ======== ========
 
-Times are in ns. Every figure here comes from the model. Below 1.4 V it extrapolates its two runs
-through the knee voltages, and at tt and ff_hot it scales a droop taken at 1.8 and 1.95 V.
+Times are in ns, and every figure here comes from the model. The tt runs are at 1.8 and 1.4 V, so
+the model gives X above 1.8 V there. At ff_hot it scales a droop taken at 1.95 and 1.4 V.
 
 A slip in the timing path moves the model and the transistor reference together, so
 ``model_access`` cannot see it. The planted fault ``tests/faults/sae_buffer_last_stage_tenth.patch``

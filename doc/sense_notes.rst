@@ -103,24 +103,24 @@ same SAE edge as the read.
 Results
 -------
 
-``signoff sim signoff/sram16x16.toml sense`` (8 workers), 50 samples a corner, run on 2026-12-25
-with the deck and the droop stage (trim code 10) as committed with these notes; it took 20 min of
-wall time. The rows ``sense_ss_cold`` and ``sense_fs_cold`` ask for mean minus 3 sigma of
-``margin_mv`` of at least 0. Means and sigmas of the other columns are over the 50 run logs.
+``signoff sim signoff/sram16x16.toml sense --corner ss_cold,fs_cold --samples 50 -j 2``, run on
+2026-12-26 on the deck of commit 9d48ed9 (run from its files before the commit), with the cells carrying the drawn array's junctions
+(``netlist/sram_cell.spice``). The rows ``sense_ss_cold`` and ``sense_fs_cold`` ask for mean minus
+3 sigma of ``margin_mv`` of at least 0. Means and sigmas of the other columns are over the 50 run
+logs of each corner, and sigma is the sample standard deviation, as signoff takes it.
 
 ======== ========= ========== ============ ========= =========== ========
 Corner   Margin    Sigma      Mean - 3     Diff at   Offset      SAE
          mean (mV) (mV)       sigma (mV)   SAE (mV)  sigma (mV)  (ns)
 ======== ========= ========== ============ ========= =========== ========
-ss_cold  1399.5    10.8       1367.0       1400.0    5.8         1.40
-fs_cold  1161.8    39.3       1043.9       1162.4    6.0         1.15
+ss_cold  1328.9    26.3       1249.9       1329.2    5.6         1.62
+fs_cold  1020.6    40.7       898.5        1021.2    5.8         1.30
 ======== ========= ========== ============ ========= =========== ========
 
-Both rows hold with k = 2 and the blocks as drawn. With the drawn array's wire loads, the CI run
-of commit 2a1ce7c (2026-12-25, 50 samples a corner) gave a mean minus 3 sigma of 1353.8 mV at
-ss_cold and 1012.4 mV at fs_cold. Under a fully loaded machine a run took about 2 min there, so
-the two rows cost 197 CPU-min, the largest share of CI. The offset sigma is well inside the 15 mV
-budget (its mean is 0.5 mV at both corners).
+Both rows hold with k = 2. The offset sigma is well inside the 15 mV budget, and its mean is 0.4
+mV at ss_cold and 0.6 mV at fs_cold. Before the cells took the drawn array's junctions (0.1856
+um2 on each bitline-side drain against 0.3936 um2), the CI run of d38230a gave 1354.3 mV at
+ss_cold and 1006.9 mV at fs_cold, so the heavier bitlines cost 104 and 108 mV of margin.
 
 The margin is not set by k. SAE rises about 0.5 ns after RBL crosses its trip point, and in that
 time the bitline of even the weak cell runs nearly to ground, so the differential at SAE is close
@@ -146,8 +146,8 @@ edge and SAE rises 2.94 to 2.97 ns after it. By then the low bitline is at 7 mV,
 differential at SAE (1407 to 1420 mV) is the whole swing, and the sense rows say little about the
 amplifier. The nominal differential passes 100 mV at 2.12 ns, which leaves the weakest cell about
 75 mV, above three sigma of the budgeted offset. An SAE fired there would save 0.82 to 0.85 ns of
-the 3.84 ns access time. We keep the timing as it is, since the access row holds by 4.2 ns, and
-the datasheet's timing notes will carry the same figures.
+the 3.84 ns access time. We keep the timing as it is, since the access row holds by 4.2 ns
+(``doc/timing_notes.rst``).
 
 These times come from ``signoff sim signoff/sram16x16.toml access --corner ss_cold`` on
 2026-12-25, rerun from its run folder with one ``wrdata`` line added for BL15, BLB15, SAE and WL15.

@@ -34,7 +34,9 @@ word-line delay.
 The bit-cell array is drawn by `layout/sram_array.py` with KLayout's Python module and is built
 into `build/layout/sram_array.gds` by `make layout`, so no GDS is committed. The cell is 5.80 um
 along the word line by 1.38 um along the bitline, with each half a half-turn of the other.
-Neighbouring cells are mirrored, so they share their bitline, supply and word-line contacts.
+Neighbouring cells are mirrored, so inside the array two cells share each bitline, supply and
+word-line contact. The rows beside a tap row or at the array's edge have their own contacts on
+that side, and the replica column, set apart from column 15, has word-line contacts of its own.
 Bitlines and VDD run down each column on metal 1, and each word line runs on metal 2 with a poly
 contact in every cell, so the array is extracted with capacitance only. From the bottom the array
 holds the dummy row, a tap row, rows 0 to 7, a tap row and rows 8 to 15. The replica column
@@ -61,18 +63,21 @@ its cells by device name. The sense deck takes its wire loads from the figures a
 supply as a `real`. Its access time is the sum of three stages (clock to the far word line, word
 line to SAE, SAE to Q), each scaling with the supply through a knee voltage, and its parameters
 come from block runs of the read path at each corner (`doc/model_notes.rst`). The `model` bench
-runs those blocks and the macro's own read at every corner in CI and compares the two access
-times. `make model-params` copies the five parameter files to `model/corners/`, and
-`make model-sweep` gives access time against supply from 1.3 to 1.95 V.
+runs those blocks and the macro's own read at every corner in CI, compares the two access times,
+and prints the three stages on the blocks and on the macro. The model holds between the two
+supplies of its block runs and gives X outside them.
 
 `rtl/sram16x16_bist.sv` is a synthesisable BIST collar that runs March C- and the checkerboard
 pair over the 16 words through the macro's pins, from registers on the falling edge of CLK, and
-reports `done`, `fail` and the first failing address. The `logic` bench runs it in Icarus around
-the model: a clean run and 32 runs with a stuck cell at word i, bit i (stuck at 0) and at word i,
-bit 15 - i (stuck at 1), each of which must report its own address, and a reset test that counts
-unknown outputs. `flow/run.py` takes the collar through the stock OpenROAD flow on sky130hd with
-the slow (ss, 1.4 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, a 5% derate and the macro's
-setup, hold and access time as its I/O constraints (`flow/constraint.sdc`).
+reports `done`, `fail` and the first failing address. It compares Q at the rising edge a full
+cycle after the read, so it works with any access time up to the specification's 8 ns. The
+`logic` bench runs it in Icarus around the model: a clean run and 32 runs with a stuck cell at
+word i, bit i (stuck at 0) and at word i, bit 15 - i (stuck at 1), each of which must report its
+own address. Its reset test holds start low for 24 cycles after reset and counts unknown outputs,
+accesses and changes of `done` or `fail`. `flow/run.py` takes the collar through the stock
+OpenROAD flow on sky130hd with the slow (ss, 1.4 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, a
+5% derate and the macro's setup, hold and 8 ns access time as its I/O constraints
+(`flow/constraint.sdc`).
 
 The datasheet is `doc/datasheet.rst`.
 
@@ -134,56 +139,49 @@ configurations run side by side, and the array's took 2 min.
 
 The project needs the sign-off tool `signoff` (installed on this machine, `signoff help`) with
 ngspice 45, Magic, Netgen, KLayout and its Python module (`$PYTHON_EXE`), Icarus Verilog, Yosys
-and OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that every failing item stands in `signoff/pending`.
+and OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`.
+Only a configuration whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item stands in `signoff/pending`, which the run prints.
 
-On a fresh machine, the main job draws the array and runs every bench at the typical corner in
-three `signoff sim` calls side by side on eight cores: the macro's benches without mismatch with
-the model, logic and flow benches, its mismatch benches (read SNM, write margin and sense) with 10
-fixed-seed samples where the rows take 50 (`make typical SAMPLES=50` takes 50 here too), and the
-array's own bench. It judges each row at
-tt whatever corners the row is signed at, and prints one results table, `build/typical.md`. A row's text names the corner at which it is signed off; in this table its
-Where column says tt, the corner it was run at. `make typical` took
-11 min 8 s of wall time on 8 cores on 2026-12-25 (commit e2e28b3, except that the model bench
-still ran its two decks side by side, and with a characterisation run using three more cores
-beside it), about as long as its longest run, the pattern at tt. Without
-the model, logic and flow benches and on an idle machine it took 10 min 8 s (commit d38230a). The pattern deck
-takes steps of up to 1 ns between edges, which cut its run by a third. Against 0.2 ns steps it
-moved the Q edges by 10 ps at most at tt and by -12 to +105 ps at ss_cold (one-off pairs of runs
-from the same run folders, 32 edges each). The pattern row counts bits sampled 0.3 ns before the
-next edge, some 16 ns after Q settles, and no timing figure is taken from that deck.
+The main job draws the array and runs every bench of both configurations once at the typical
+corner, in three `signoff sim` calls side by side: the macro's benches without mismatch with the
+model, logic and flow benches, the mismatch benches (read SNM, write margin and sense) with 10
+fixed-seed samples where the rows take 50 (`make typical SAMPLES=50` takes 50), and the array's
+own bench. It judges each row at tt, whatever corners the row is signed at, and prints one
+results table, `build/typical.md`, whose Where column says tt. It takes about as long as its
+longest run, the pattern at tt: @@TYPICAL@@ on 8 cores.
 
 ```
 make typical
 ```
 
-The tests are the measurement, netlist, generator and layout-script tests, then the array's
-layout, then `signoff run` on each configuration in `signoff/`, the two side by side. The macro's
-whole results table is written to `build/signoff/sram16x16/spec/table.md` and the array's to
-`build/signoff/sram_array/spec/table.md`:
+The tests run the measurement, netlist, generator, model, logic, flow and layout-script tests in
+pytest, draw the array, and then run `signoff run` on each configuration in `signoff/`, the two
+side by side. Each configuration's log ends with its verdict, and its whole results table is
+written to `build/signoff/NAME/spec/table.md`. `.ci/run` installs what the project uses (make,
+patch, a Python venv with `tests/requirements.txt`), checks for the tools above and runs
+`make test`. It took @@CITIME@@ on 8 cores in the run named under Results.
 
 ```
 .ci/run
 ```
 
-`.ci/run` installs what the project uses (make, patch, a Python venv with `tests/requirements.txt`),
-checks for the tools above and then runs `make test`. On 8 cores the whole of it took 22 min 51 s of wall time in the run
-named under Results.
-
 ## Trim code
 
 The macro runs at TRIM1 = 1, TRIM0 = 0 (code 10) at every corner. With the cell as drawn, both
-margin rows hold at all four codes at their worst points, and code 10 sits where both keep more
-than twice their limits (`doc/assist_notes.rst`, `doc/margins_trim.png`).
+margin rows hold at all four codes at their worst points. At code 10 the read SNM keeps 247.2 mV
+against its 70 mV limit and the write margin 196.9 mV against 100 mV (`doc/assist_notes.rst`,
+`doc/margins_trim.png`).
 
 ## Other make targets
 
 | Target | Does |
 |---|---|
 | `make model-params` | runs the model bench at every corner and copies the parameter files to `model/corners/` |
-| `make model-sweep` | access time against supply from the model, `build/model/access_supply.csv` |
+| `make model-sweep` | access time against supply from the model, over the supplies of its block runs, `build/model/access_supply.csv` |
 | `make datasheet-plots` | the datasheet's curves in `doc/`, with matplotlib in `build/plotvenv` |
-| `make timing-char` | setup, hold and shortest clock-high phase of the macro at ss_cold and ff_hot |
+| `make timing-char` | setup and hold of every input class and the shortest clock-high phase of the macro at ss_cold and ff_hot (`doc/timing_notes.rst`) |
+| `make standby-char` | the whole macro's standby current at the five corners |
 | `make pictures` | the pictures of the drawn array and one cell |
 
 ## Layout of the repository
@@ -191,11 +189,11 @@ than twice their limits (`doc/assist_notes.rst`, `doc/margins_trim.png`).
 | Folder | Contents |
 |---|---|
 | `netlist/` | one block a file; `generate.py` types out the array, the decoder and the top level |
-| `bench/` | one ngspice deck a bench; `generate.py` types out the macro-level decks, the model's decks and the array bench; `logic/` and `logic.py` hold the Icarus benches of the collar |
+| `bench/` | one ngspice deck a bench; `generate.py` types out the macro-level decks, the model's decks and the array bench; `timing/` holds the setup, hold and high-phase decks of `make timing-char`; `logic/` and `logic.py` hold the Icarus benches of the collar |
 | `measure/` | read SNM, write margin and access time from the benches' waveforms |
 | `layout/` | the array's klayout.db script and the renderer of its pictures (`make pictures`) |
 | `tests/` | tests of the measurements, the netlists' rules, the generators and the layout script; inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the macro's and the array's configurations, the locked limits' copy and the pending list; `crossings/` holds the corners run outside CI |
+| `signoff/` | the macro's and the array's configurations, the locked limits' copy and the pending list; `crossings/` holds the corners run outside CI and `characterise/` the timing and standby characterisation |
 | `model/` | the real-number model, its bench, the supply sweep and the parameter files of each corner |
 | `rtl/` | the BIST collar |
 | `flow/` | the stock-flow configuration, constraints and script of the collar |
