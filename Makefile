@@ -43,7 +43,7 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs side by side; each log is printed when all have ended
+# Every configuration runs side by side; each log is printed when all have ended, then the pending list
 signoff: layout
 	@mkdir -p build; status=0; pids=""; logs=""; \
 	for config in signoff/*.toml; do \
@@ -53,6 +53,7 @@ signoff: layout
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for log in $$logs; do echo "== $$log"; cat $$log; done; \
+	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
 # SETUP, HOLD AND SHORTEST CLOCK-HIGH PHASE, EVERY DECK AT BOTH CORNERS, THREE RUNS AT A TIME

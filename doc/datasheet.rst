@@ -65,8 +65,8 @@ Operation
 
 The clock-high phase accesses the array and the clock-low phase precharges the bitlines. The
 input latches are transparent while CLK is low and close at the rising edge, and they stay closed
-until the word line and the write drivers are off after the falling edge, so the inputs may change
-from the falling edge on.
+until the word line and the write drivers are off after the falling edge. The inputs may change
+from 0.3 ns after the falling edge, the earliest that is verified (``early_inputs``).
 
 ===== ===== ===========================================================
 CEN   WEN   Access at the rising edge of CLK
@@ -174,10 +174,10 @@ Specification
 -------------
 
 Every row of the specification and every row of our own, from the CI run on a clean clone of
-commit 54aa5d2 (2026-12-25, ``.ci/run``, SIGNOFF PASS). Where gives the corner of the worst figure
+commit 6bf948a (2026-12-26, ``.ci/run``, SIGNOFF PASS). Where gives the corner of the worst figure
 (the first of the row's corners where figures tie, and tt for the logic and flow rows, which no
-transistor corner bears on), and "3sigma of 50 samples" is mean minus 3 sigma over fixed-seed mismatch samples. The
-read SNM row at 1.3 V is a stretch row and gates nothing.
+transistor corner bears on), and "3sigma of 50 samples" is mean minus 3 sigma over fixed-seed
+mismatch samples. The read SNM row at 1.3 V is a stretch row and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +235,7 @@ read SNM row at 1.3 V is a stretch row and gates nothing.
      - transistors, extracted array
    * - Real-number model against transistors, access time error
      - at most 15 %
-     - 7.159 %
+     - 6.543 %
      - ff_hot
      - model against transistors (extracted array)
    * - Self-checking bench of the logic around the macro model, failed checks
@@ -250,12 +250,12 @@ read SNM row at 1.3 V is a stretch row and gates nothing.
      - collar (Icarus or routed)
    * - Worst setup or hold slack of the routed logic at the slow Liberty corner, 5% derate
      - at least 0 ns
-     - 0.684 ns
+     - 0.881 ns
      - tt
      - collar (Icarus or routed)
    * - Worst setup or hold slack of the routed logic at the fast Liberty corner, 5% derate
      - at least 0 ns
-     - 0.268 ns
+     - 0.198 ns
      - tt
      - collar (Icarus or routed)
    * - Violations left by the detailed router of the logic
@@ -280,27 +280,32 @@ read SNM row at 1.3 V is a stretch row and gates nothing.
      - transistors, schematic
    * - Write margin at 1.4 V with VWL held at its lowest level under back-to-back reads, mean minus 3 sigma
      - at least 100 mV
-     - 196.65 mV
-     - fs_cold, 3sigma of 50 samples
+     - 159.39 mV
+     - fs_cold temp=85, 3sigma of 50 samples
      - transistors, schematic
    * - Lowest VDD - VWL while the host supply falls 0.4 V in 10 ns with reads running
      - at least 0 mV
-     - 87.465 mV
-     - sf_hot
+     - 83.303 mV
+     - ss_cold temp=85
      - transistors, schematic
    * - Reads that fail (differential under 100 mV or a flipped cell) during the host supply sag
      - at most 0 count
      - 0 count
-     - sf_hot
+     - sf_hot temp=-20
      - transistors, schematic
+   * - A, D and WEN moving 0.3 ns after the falling edge of a write, bits of three words read back correctly
+     - at least 48 bits
+     - 48 bits
+     - tt
+     - transistors, extracted array
    * - Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma
      - at least 0 mV
-     - 1354.3 mV
+     - 1249.9 mV
      - ss_cold, 3sigma of 50 samples
      - transistors, schematic
    * - Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma
      - at least 0 mV
-     - 1006.9 mV
+     - 898.54 mV
      - fs_cold, 3sigma of 50 samples
      - transistors, schematic
    * - Model stage: clock edge to the far end of word line 15 at half swing, 1.4 V, slow, -20 C
@@ -310,17 +315,17 @@ read SNM row at 1.3 V is a stretch row and gates nothing.
      - model, from schematic blocks
    * - Model stage: far word line to SAE at half swing, 1.4 V, slow, -20 C
      - at most 1 ns
-     - 0.8879 ns
+     - 0.9215 ns
      - ss_cold
      - model, from schematic blocks
    * - Model stage: SAE to Q at half swing, slower data value, 1.4 V, slow, -20 C
      - at most 1.2 ns
-     - 0.8944 ns
+     - 0.8952 ns
      - ss_cold
      - model, from schematic blocks
    * - Bitline differential of the far cell 0.3 ns after word line 15 reaches half its level
      - at least 60 mV
-     - 602.73 mV
+     - 554.56 mV
      - ss_cold
      - transistors, extracted array
 
@@ -344,8 +349,9 @@ droop that followed the PMOS threshold would starve the write. At code 10 it run
 
 .. image:: droop_temperature.png
 
-Access time against supply comes from the real-number model (``doc/model_notes.rst``). The slowest
-point is 4.91 ns at ss, -20 C and 1.3 V.
+The access time against supply comes from the real-number model (``doc/model_notes.rst``), over
+the supplies of each corner's block runs. Its slowest point is 3.77 ns at ss, -20 C and 1.4 V,
+against the 3.84 ns of the transistors there and the 8 ns limit.
 
 .. image:: access_supply.png
 
@@ -355,4 +361,5 @@ the right.
 .. image:: sram_array.png
 
 The curves come from ``make datasheet-plots`` on 2026-12-25 with the decks of commit 060a54d, and
-the access curve from ``make model-sweep`` with the parameter files of commit 8f53c12.
+the access curve from ``make model-sweep`` and ``doc/plots.py`` with the parameter files of commit
+9d48ed9 on 2026-12-26.

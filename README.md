@@ -83,21 +83,22 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-`spec/table.md` of both configurations from the CI run on a clean clone of commit 54aa5d2,
-2026-12-25: `.ci/run` with an empty HOME and a copy of `../shared` beside the clone, 8 cores,
-22 min 51 s of wall time. The run of 270608d before it (23 min 49 s) gave the same figures. It ended SIGNOFF PASS for both `sram16x16` and `sram_array`, with the
+`spec/table.md` of both configurations from the CI run on a clean clone of commit 6bf948a,
+2026-12-26: `.ci/run` with an empty HOME and a copy of `../shared` beside the clone, 8 cores,
+15 min 15 s of wall time. It ended SIGNOFF PASS for both `sram16x16` and `sram_array`, with the
 three planted faults of the macro and the layout fault of the array each caught.
 
 The rows of the macro come from transistors, except the model's and the logic's. In the Array
 column, "extracted" marks rows whose benches hold the array as extracted from its layout (wiring
 capacitance, no resistance) with the other blocks as schematics, and "not in the bench" marks rows
-whose benches hold schematic blocks only. The model row compares the model with a macro read on
-the extracted array. The stage rows judge the model's stages, whose parameters come from schematic
-blocks. The logic rows run the BIST collar around the model in Icarus, and the flow rows judge the
-routed collar, which holds no macro. signoff's Status column says "on the schematic" wherever any
-block of a bench is schematic. Rows with "3sigma of 50 samples" are mean minus 3 sigma over
-signoff's fixed-seed mismatch samples. The two sense rows are `sense_ss_cold` and `sense_fs_cold`,
-and the last row is the array's own.
+whose benches hold schematic blocks only (their cells carry the drawn cell's junctions). The model
+row compares the model with a macro read on the extracted array. The stage rows judge the model's
+stages, whose parameters come from schematic blocks. The logic rows run the BIST collar around the
+model in Icarus, and the flow rows judge the routed collar, which holds no macro. signoff's Status
+column says "on the schematic" wherever any block of a bench is schematic. Rows with "3sigma of 50
+samples" are mean minus 3 sigma over signoff's fixed-seed mismatch samples, and "temp=" gives the
+temperature where a row runs its corners at both ends of the range. The two sense rows are
+`sense_ss_cold` and `sense_fs_cold`, and the last row is the array's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Array |
 |---|---|---|---|---|---|---|---|---|
@@ -110,30 +111,25 @@ and the last row is the array's own.
 | Clock edge to latched data at 1.4 V, slow, -20 C, extracted array | at most 8 | 3.839 | ns | ss_cold | 3.839 | 3.839 | met on the schematic | extracted |
 | Array standby current at 1.95 V, fast, 85 C, word lines low | at most 8 | 0.029894 | uA | ff_hot | 0.029894 | 0.029894 | met on the schematic | extracted |
 | Active power of all blocks with the droop stage, 1.8 V, typical, 25 C, one access per 50 ns | at most 200 | 148.01 | uW | tt | 148.01 | 148.01 | met on the schematic | extracted |
-| Real-number model against transistors, access time error | at most 15 | 7.159 | % | ff_hot | 3.591 | 7.159 | met on the schematic | extracted in the reference |
+| Real-number model against transistors, access time error | at most 15 | 6.543 | % | ff_hot | 2.687 | 6.543 | met on the schematic | extracted in the reference |
 | Self-checking bench of the logic around the macro model, failed checks | at most 0 | 0 | count | tt | 0 | 0 | met | model |
 | Logic outputs unknown after reset, in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met | no macro |
-| Worst setup or hold slack of the routed logic at the slow Liberty corner, 5% derate | at least 0 | 0.684 | ns | tt | 0.684 | 0.684 | met | no macro |
-| Worst setup or hold slack of the routed logic at the fast Liberty corner, 5% derate | at least 0 | 0.268 | ns | tt | 0.268 | 0.268 | met | no macro |
+| Worst setup or hold slack of the routed logic at the slow Liberty corner, 5% derate | at least 0 | 0.881 | ns | tt | 0.881 | 0.881 | met | no macro |
+| Worst setup or hold slack of the routed logic at the fast Liberty corner, 5% derate | at least 0 | 0.198 | ns | tt | 0.198 | 0.198 | met | no macro |
 | Violations left by the detailed router of the logic | at most 0 | 0 | count | tt | 0 | 0 | met | no macro |
 | Droop at the chosen code at 85 C less its droop at -20 C, at each corner's process and supply | at least 0 | 41.534 | mV | ss_cold | 41.534 | 57.707 | met on the schematic | not in the bench |
 | Sign changes of VWL about its settled level after a 10 uA load step, one overshoot allowed | at most 1 | 1 | count | tt | 1 | 1 | met on the schematic | not in the bench |
 | Static supply current of the droop stage at the chosen code, 1.8 V, typical, 25 C | at most 20 | 14.029 | uA | tt | 14.029 | 14.029 | met on the schematic | not in the bench |
-| Write margin at 1.4 V with VWL held at its lowest level under back-to-back reads, mean minus 3 sigma | at least 100 | 196.65 | mV | fs_cold, 3sigma of 50 samples | 196.65 | 435.23 | met on the schematic | not in the bench |
-| Lowest VDD - VWL while the host supply falls 0.4 V in 10 ns with reads running | at least 0 | 87.465 | mV | sf_hot | 87.465 | 89.251 | met on the schematic | not in the bench |
-| Reads that fail (differential under 100 mV or a flipped cell) during the host supply sag | at most 0 | 0 | count | sf_hot | 0 | 0 | met on the schematic | not in the bench |
-| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1354.3 | mV | ss_cold, 3sigma of 50 samples | 1354.3 | 1435.3 | met on the schematic | not in the bench |
-| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1006.9 | mV | fs_cold, 3sigma of 50 samples | 1006.9 | 1266.9 | met on the schematic | not in the bench |
+| Write margin at 1.4 V with VWL held at its lowest level under back-to-back reads, mean minus 3 sigma | at least 100 | 159.39 | mV | fs_cold temp=85, 3sigma of 50 samples | 159.39 | 435.23 | met on the schematic | not in the bench |
+| Lowest VDD - VWL while the host supply falls 0.4 V in 10 ns with reads running | at least 0 | 83.303 | mV | ss_cold temp=85 | 83.303 | 95.492 | met on the schematic | not in the bench |
+| Reads that fail (differential under 100 mV or a flipped cell) during the host supply sag | at most 0 | 0 | count | sf_hot temp=-20 | 0 | 0 | met on the schematic | not in the bench |
+| A, D and WEN moving 0.3 ns after the falling edge of a write, bits of three words read back correctly | at least 48 | 48 | bits | tt | 48 | 48 | met on the schematic | extracted |
+| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1249.9 | mV | ss_cold, 3sigma of 50 samples | 1249.9 | 1407.8 | met on the schematic | not in the bench |
+| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 898.54 | mV | fs_cold, 3sigma of 50 samples | 898.54 | 1142.8 | met on the schematic | not in the bench |
 | Model stage: clock edge to the far end of word line 15 at half swing, 1.4 V, slow, -20 C | at most 2.3 | 1.9501 | ns | ss_cold | 1.9501 | 1.9501 | met on the schematic | not in the bench |
-| Model stage: far word line to SAE at half swing, 1.4 V, slow, -20 C | at most 1 | 0.8879 | ns | ss_cold | 0.8879 | 0.8879 | met on the schematic | not in the bench |
-| Model stage: SAE to Q at half swing, slower data value, 1.4 V, slow, -20 C | at most 1.2 | 0.8944 | ns | ss_cold | 0.8944 | 0.8944 | met on the schematic | not in the bench |
-| Bitline differential of the far cell 0.3 ns after word line 15 reaches half its level | at least 60 | 602.73 | mV | ss_cold | 602.73 | 1962 | met | extracted |
-
-The sense bench was the largest share of CI (197 of 331 CPU-min in the run of 2a1ce7c, which
-took 43 min 24 s). Its deck now loads SAE with one capacitor that draws the other 15 amplifiers'
-charge and bisects the offset in six short steps, so a run takes about 20 s under load
-(`doc/sense_notes.rst`), and the pattern deck takes steps of up to 1 ns between edges. The two
-configurations run side by side, and the array's took 2 min.
+| Model stage: far word line to SAE at half swing, 1.4 V, slow, -20 C | at most 1 | 0.9215 | ns | ss_cold | 0.9215 | 0.9215 | met on the schematic | not in the bench |
+| Model stage: SAE to Q at half swing, slower data value, 1.4 V, slow, -20 C | at most 1.2 | 0.8952 | ns | ss_cold | 0.8952 | 0.8952 | met on the schematic | not in the bench |
+| Bitline differential of the far cell 0.3 ns after word line 15 reaches half its level | at least 60 | 554.56 | mV | ss_cold | 554.56 | 1920.5 | met | extracted |
 
 ## Running it
 
@@ -141,7 +137,7 @@ The project needs the sign-off tool `signoff` (installed on this machine, `signo
 ngspice 45, Magic, Netgen, KLayout and its Python module (`$PYTHON_EXE`), Icarus Verilog, Yosys
 and OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`.
 Only a configuration whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every failing item stands in `signoff/pending`, which the run prints.
+every failing item stands in `signoff/pending`, which the tests print after the logs.
 
 The main job draws the array and runs every bench of both configurations once at the typical
 corner, in three `signoff sim` calls side by side: the macro's benches without mismatch with the
@@ -149,7 +145,8 @@ model, logic and flow benches, the mismatch benches (read SNM, write margin and 
 fixed-seed samples where the rows take 50 (`make typical SAMPLES=50` takes 50), and the array's
 own bench. It judges each row at tt, whatever corners the row is signed at, and prints one
 results table, `build/typical.md`, whose Where column says tt. It takes about as long as its
-longest run, the pattern at tt: @@TYPICAL@@ on 8 cores.
+longest run, the pattern at tt: 5 min 51 s on 8 cores on 2026-12-26 (commit 6bf948a), with
+every row met at tt.
 
 ```
 make typical
@@ -160,7 +157,7 @@ pytest, draw the array, and then run `signoff run` on each configuration in `sig
 side by side. Each configuration's log ends with its verdict, and its whole results table is
 written to `build/signoff/NAME/spec/table.md`. `.ci/run` installs what the project uses (make,
 patch, a Python venv with `tests/requirements.txt`), checks for the tools above and runs
-`make test`. It took @@CITIME@@ on 8 cores in the run named under Results.
+`make test`. It took 15 min 15 s on 8 cores in the run named under Results.
 
 ```
 .ci/run
