@@ -86,7 +86,9 @@ The datasheet is `doc/datasheet.rst`.
 `spec/table.md` of both configurations from the CI run on a clean clone of commit 6bf948a,
 2026-12-26: `.ci/run` with an empty HOME and a copy of `../shared` beside the clone, 8 cores,
 15 min 15 s of wall time. It ended SIGNOFF PASS for both `sram16x16` and `sram_array`, with the
-three planted faults of the macro and the layout fault of the array each caught.
+three planted faults of the macro and the layout fault of the array each caught. The same
+clean-clone run of 8b5c548, which adds the pending list printed after the logs and these tables,
+gave the same tables in 17 min 12 s.
 
 The rows of the macro come from transistors, except the model's and the logic's. In the Array
 column, "extracted" marks rows whose benches hold the array as extracted from its layout (wiring
