@@ -50,7 +50,7 @@ MODEL_FIRST_EDGE_NS = 4
 # SETUP, HOLD AND HIGH-PHASE SEARCHES
 # Each deck holds one write. A search runs both ends of its bracket, then halves it SEARCH_STEPS
 # times, so 1.6 ns comes down to 25 ps.
-TIMING_PERIOD_NS = 8
+TIMING_PERIOD_NS = 8  # the run ends at the next edge, with the cells checked 0.3 ns before it
 TIMING_EDGE_NS = 4  # rising edge of the write under test
 SETTLED_NS = 3  # setup and hold of the pin while another figure is searched
 TIMING_WORD = 15
@@ -174,8 +174,11 @@ def pins_and_instance(stimulus):
 
 
 def params(period_ns):
-    return [f".param period={period_ns}n  $ access period",
-            f".param rsource={RSOURCE}  $ host driver impedance",
+    return [f".param period={period_ns}n  $ access period"] + macro_params()
+
+
+def macro_params():
+    return [f".param rsource={RSOURCE}  $ host driver impedance",
             f".param cload={CLOAD_FF}f  $ next stage on each Q pin",
             f".param trim1={TRIM[0]} trim0={TRIM[1]}  $ word-line underdrive code",
             ".include $ROOT/netlist/sram16x16.spice", ""]
@@ -570,11 +573,7 @@ def standby_macro():
     latches += [(f"xdut.xarray.xdummy_{c}_q", f"xdut.xarray.xdummy_{c}_qb") for c in range(BITS)]
     latches += [(f"xdut.xsense{b}.qi", f"xdut.xsense{b}.qn") for b in range(BITS)]
     lines = ["sram16x16 standby_macro: whole macro with the clock stopped low and CEN high", HEADER.strip(),
-             f".param rsource={RSOURCE}  $ host driver impedance",
-             f".param cload={CLOAD_FF}f  $ next stage on each Q pin",
-             f".param trim1={TRIM[0]} trim0={TRIM[1]}  $ word-line underdrive code",
-             ".csparam supply={vdd}",
-             ".include $ROOT/netlist/sram16x16.spice", ""]
+             ".csparam supply={vdd}"] + macro_params()
     lines += pins_and_instance(stimulus)
     lines += ["", "* STORED STATES",
               "* Checkerboard in the cells, the dummy row low and every Q latch low. The array is extracted,",
