@@ -2,8 +2,9 @@ CONFIG := signoff/sram16x16.toml
 ARRAY_CONFIG := signoff/sram_array.toml
 TIMING_CONFIG := signoff/characterise/sram16x16_timing.toml
 TIMING_CORNERS := ss_cold ff_hot
-STANDBY_CONFIG := signoff/characterise/sram16x16_standby.toml
-BENCHES := pattern critical access power standby droop sag early_inputs model logic flow
+LEAKAGE_CONFIG := signoff/characterise/sram16x16_leakage.toml
+BENCHES := pattern critical access power standby droop sag early_inputs sleep_current sleep_function wake_vwl \
+	model logic flow
 MISMATCH_BENCHES := read_snm write_margin write_margin_dip sense
 PYTHON ?= python3
 SAMPLES ?= 10
@@ -15,7 +16,7 @@ TEMPERATURES := -20,0,25,55,85
 ACCESS_CSV ?= build/model/access_supply.csv
 
 .PHONY: typical test unit signoff generate layout pictures model-params model-sweep datasheet-plots timing-char \
-	standby-char
+	leakage-char
 
 # BENCHES AT THE TYPICAL CORNER, THREE SIM CALLS SIDE BY SIDE, THEN ONE RESULTS TABLE
 # The mismatch benches take SAMPLES fixed-seed samples here; signoff run takes each row's own count.
@@ -76,17 +77,9 @@ timing-char: layout
 	done; \
 	exit $$status
 
-# STANDBY CURRENT OF THE WHOLE MACRO AT EVERY CORNER, TWO RUNS AT A TIME
-# The deck prints macro_ua only from a settled run, and a missing figure fails the target.
-standby-char: layout
-	@mkdir -p build; status=0; \
-	signoff sim $(STANDBY_CONFIG) standby_macro --corner $$(echo $(CORNERS) | tr ' ' ,) -j 2 --out build/standby \
-		> build/standby.log 2>&1 || status=1; \
-	cat build/standby.log; \
-	for corner in $(CORNERS); do \
-		grep -q "^standby_macro $$corner: .*macro_ua=" build/standby.log || { echo "no macro_ua at $$corner"; status=1; }; \
-	done; \
-	exit $$status
+# OFF CURRENT A MICRON OF THE DEVICES THAT STAY ON VDD IN SLEEP, AT EVERY CORNER
+leakage-char:
+	signoff sim $(LEAKAGE_CONFIG) device_leakage --corner $$(echo $(CORNERS) | tr ' ' ,) -j 5 --out build/leakage
 
 generate:
 	$(PYTHON) netlist/generate.py

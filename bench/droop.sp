@@ -11,7 +11,7 @@ Vtrim0 trim0_source 0 {code0*vdd}
 Rtrim0 trim0_source trim0 {rsource}
 
 * DROOP STAGE
-Xdroop vdd trim1 trim0 vwl 0 wl_droop
+Xdroop vdd trim1 trim0 0 vwl 0 wl_droop
 
 * LOAD
 * Two word lines of 55 fF charged every 20 ns draw about 7 uA on average. The step is 10 uA, held

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Types out the macro-level decks (pattern, critical, access, power, standby, standby_macro,
-early_inputs, the model reference and the timing decks under bench/timing/) and the block decks
-(sense, model stages and the array bench).
+"""Types out the macro-level decks (pattern, critical, access, power, standby, sleep_current,
+sleep_function, early_inputs, the model reference and the timing decks under bench/timing/) and the
+block decks (sense, model stages, wake_vwl and the array bench).
 
 Run from the project root: python3 bench/generate.py
 Each deck says that it is generated; edit this script, not the decks.
@@ -33,6 +33,9 @@ DWL_WIRE_FF = 27.93
 BL_WIRE_FF = 4.80
 RBL_WIRE_FF = 4.80
 WL_RES_OHM = 2.8
+
+# The gated supply of the block decks, with SLEEP low
+POWER_GATE = "Xgate sleep pchb wren sae slp vddp vdd 0 power_gate"
 
 # The other 15 amplifiers on SAE, as one capacitor: the charge that 15 idle sense_amp instances
 # draw from an ideal 0.2 ns SAE edge up to half swing, over half the swing, is 71.6 fF at ss_cold
@@ -119,6 +122,10 @@ class Stimulus:
     def points(self, pin, values):
         return self.pwl(values)
 
+    def sleep(self):
+        """SLEEP held low; the sleep decks override this."""
+        return [(0.0, 0)]
+
     def clock(self):
         points = [(0.0, 0)]
         for k in range(len(self.cycles)):
@@ -161,13 +168,14 @@ def pins(stimulus):
         lines += source(pin.lower(), pin.lower(), stimulus.points(pin, values))
     lines += ["Vtrim1 trim1_src 0 {vdd*trim1}", "Rtrim1 trim1_src trim1 {rsource}",
               "Vtrim0 trim0_src 0 {vdd*trim0}", "Rtrim0 trim0_src trim0 {rsource}"]
+    lines += source("sleep", "sleep", stimulus.sleep())
     return lines
 
 
 def pins_and_instance(stimulus):
     lines = pins(stimulus) + ["", "* MACRO AND ITS LOADS"]
     ports = (["clk", "cen", "wen"] + [f"a{i}" for i in range(4)] + [f"d{b}" for b in range(BITS)]
-             + [f"q{b}" for b in range(BITS)] + ["trim1", "trim0", "vdd", "0"])
+             + [f"q{b}" for b in range(BITS)] + ["trim1", "trim0", "sleep", "vdd", "0"])
     lines.append("Xdut " + " ".join(ports) + " sram16x16")
     lines += [f"Cq{b} q{b} 0 {{cload}}" for b in range(BITS)]
     return lines
@@ -513,8 +521,8 @@ def standby():
              "* SUPPLIES METERED APART", "Vcell vcell 0 {vdd}", "Vpch vpch 0 {vdd}", "Vperi vperi 0 {vdd}", "",
              "* DECODER IDLE: WLEN AND RDEN LOW, PRECHARGE ON",
              "Vlow low_src 0 0", "Rlow low_src low {rsource}",
-             "Xdecoder low low low low low low vperi " + " ".join(f"wl{r}" for r in range(WORDS))
-             + " dwl vperi 0 row_decoder",
+             "Xdecoder low low low low low low low vperi " + " ".join(f"wl{r}" for r in range(WORDS))
+             + " dwl vperi vperi 0 row_decoder",
              "Xarray " + " ".join(f"bl{c}" for c in range(BITS)) + " " + " ".join(f"blb{c}" for c in range(BITS))
              + " " + " ".join(f"wl{r}" for r in range(WORDS)) + " dwl rbl vcell 0 sram_array"]
     lines += [f"Xprecharge{c} bl{c} blb{c} low vpch precharge" for c in range(BITS)]
@@ -530,22 +538,32 @@ def standby():
     return "\n".join(lines) + "\n"
 
 
-# MACRO STANDBY DECK
-# The supply is averaged over two late windows of the settled transient, and macro_ua is printed
-# only when they agree within STANDBY_DRIFT_PCT and every latch has kept its side.
-STANDBY_END_NS = 600
-STANDBY_WINDOWS = [(200, 400), (400, 600)]
-STANDBY_DRIFT_PCT = 1
+# MACRO STANDBY AND SLEEP DECK
+# The clock is stopped low with CEN high. The supply is averaged over two late windows of each
+# phase, standby with SLEEP low and then sleep. In standby the windows must agree within
+# IDLE_DRIFT_PCT. In sleep the supply still falls slowly, since floating nodes such as the sense
+# amplifiers' tails and the droop stage's mirror node charge through subthreshold devices, so the
+# late window must lie below the early one and its figure bounds the settled current from above.
+# Either figure is printed only when every latch has kept its side.
+IDLE_SLEEP_RISE_NS = 600
+IDLE_END_NS = 3600
+IDLE_MAX_STEP_NS = 2
+IDLE_WINDOWS = {"standby": [(200, 400), (400, 600)], "sleep": [(1600, 2600), (2600, 3600)]}
+IDLE_DRIFT_PCT = 1
 
 
-class StandbyStimulus(Stimulus):
-    """CEN high and every other pin still, with the clock held low from the start."""
+class IdleStimulus(Stimulus):
+    """CEN high and every other pin still, the clock held low from the start, and SLEEP rising
+    once the standby phase has settled."""
 
     def __init__(self):
-        super().__init__([("N", 0, 0)], STANDBY_END_NS)
+        super().__init__([("N", 0, 0)], IDLE_END_NS)
 
     def clock(self):
         return [(0.0, 0)]
+
+    def sleep(self):
+        return [(0.0, 0), (IDLE_SLEEP_RISE_NS, 0), (IDLE_SLEEP_RISE_NS + EDGE_NS, 1)]
 
 
 def supply_devices(instance, block):
@@ -565,54 +583,78 @@ def supply_devices(instance, block):
     return vectors
 
 
-def standby_macro():
-    stimulus = StandbyStimulus()
-    droop = supply_devices("xdut.xdroop", "wl_droop")
-    latches = [(f"xdut.xarray.xcell_{r}_{c}_q", f"xdut.xarray.xcell_{r}_{c}_qb")
-               for r in range(WORDS) for c in range(BITS)]
-    latches += [(f"xdut.xarray.xdummy_{c}_q", f"xdut.xarray.xdummy_{c}_qb") for c in range(BITS)]
-    latches += [(f"xdut.xsense{b}.qi", f"xdut.xsense{b}.qn") for b in range(BITS)]
-    lines = ["sram16x16 standby_macro: whole macro with the clock stopped low and CEN high", HEADER.strip(),
-             ".csparam supply={vdd}"] + macro_params()
-    lines += pins_and_instance(stimulus)
-    lines += ["", "* STORED STATES",
-              "* Checkerboard in the cells, the dummy row low and every Q latch low. The array is extracted,",
-              "* and signoff renames cell nets only under a top-level instance, so these take the layout's labels."]
+def stored_states():
+    """Checkerboard in the cells, the dummy row low and every Q latch low. The array is extracted,
+    and signoff renames cell nets only under a top-level instance, so these take the layout's labels."""
+    lines = []
     for r in range(WORDS):
         for c in range(BITS):
             one = (CHECKERBOARD >> c & 1) ^ (r % 2)
             lines.append(f".ic v(xdut.xarray.xcell_{r}_{c}_q)={{vdd*{one}}} v(xdut.xarray.xcell_{r}_{c}_qb)={{vdd*{1 - one}}}")
     lines += [f".ic v(xdut.xarray.xdummy_{c}_q)=0 v(xdut.xarray.xdummy_{c}_qb)={{vdd}}" for c in range(BITS)]
     lines += [f".ic v(xdut.xsense{b}.qi)=0 v(xdut.xsense{b}.qn)={{vdd}}" for b in range(BITS)]
+    return lines
 
-    (early_from, early_to), (late_from, late_to) = STANDBY_WINDOWS
-    lines += ["", ".options klu", f".tran 1n {STANDBY_END_NS}n", "", ".control", "set num_threads=1",
-              "save i(vdd)"]
+
+def latch_pairs():
+    latches = [(f"xdut.xarray.xcell_{r}_{c}_q", f"xdut.xarray.xcell_{r}_{c}_qb")
+               for r in range(WORDS) for c in range(BITS)]
+    latches += [(f"xdut.xarray.xdummy_{c}_q", f"xdut.xarray.xdummy_{c}_qb") for c in range(BITS)]
+    latches += [(f"xdut.xsense{b}.qi", f"xdut.xsense{b}.qn") for b in range(BITS)]
+    return latches
+
+
+def sleep_current():
+    stimulus = IdleStimulus()
+    droop = supply_devices("xdut.xdroop", "wl_droop")
+    latches = latch_pairs()
+    lines = ["sram16x16 sleep_current: whole macro with the clock stopped low, in standby and then in sleep",
+             HEADER.strip(), ".csparam supply={vdd}"] + macro_params()
+    lines += pins_and_instance(stimulus)
+    lines += ["", "* STORED STATES"] + stored_states()
+    sources = ["vclk"] + [f"v{pin.lower()}" for pin in stimulus.levels()] + ["vtrim1", "vtrim0", "vsleep"]
+    lines += ["", ".options klu", f".tran 1n {IDLE_END_NS}n 0 {IDLE_MAX_STEP_NS}n", "", ".control",
+              "set num_threads=1", "save i(vdd) v(xdut.vwl) v(xdut.vddp) " + " ".join(f"i({name})" for name in sources)]
     lines += [f"save v({first}) v({second})" for first, second in latches]
     lines += [f"save {vector}" for vector in droop]
-    lines += ["run", "", "* WHOLE MACRO",
-              f"meas tran supply_early avg i(vdd) from={early_from}n to={early_to}n",
-              f"meas tran supply_late avg i(vdd) from={late_from}n to={late_to}n",
-              "let early_ua = -supply_early * 1e6",
-              "let late_ua = -supply_late * 1e6",
-              "let drift_pct = abs(late_ua - early_ua) / late_ua * 100", "",
-              "* DROOP STAGE, FROM THE DRAIN CURRENTS OF ITS PMOS ON VDD",
+    lines += ["run", "", "* DROOP STAGE IN STANDBY, FROM THE DRAIN CURRENTS OF ITS PMOS ON VDD",
               "* ngspice gives a conducting PMOS a positive [id]. This sum matched the supply of the stage alone",
-              "* within 0.01% at tt and ff_hot.",
+              "* within 0.01% at tt and ff_hot. At the nA of sleep the junction currents in [id] make such sums",
+              "* unreliable, so none is taken there.",
               "let droop_supply = 0 * i(vdd)"]
     lines += [f"let droop_supply = droop_supply + {vector}" for vector in droop]
-    lines += [f"meas tran droop_late avg droop_supply from={late_from}n to={late_to}n",
-              "let droop_ua = droop_late * 1e6",
-              "let rest_ua = late_ua - droop_ua", "",
+    lines += ["", "* THE MACRO DRAWS FROM VDD AND FROM EVERY INPUT PIN", "let pins = 0 * i(vdd)"]
+    lines += [f"let pins = pins + i({name})" for name in sources]
+    lines += ["let macro = i(vdd) + pins"]
+    for phase, ((early_from, early_to), (late_from, late_to)) in IDLE_WINDOWS.items():
+        lines += ["", f"* {phase.upper()}",
+                  f"meas tran supply_early avg macro from={early_from}n to={early_to}n",
+                  f"meas tran supply_late avg macro from={late_from}n to={late_to}n",
+                  f"meas tran pins_late avg pins from={late_from}n to={late_to}n",
+                  f"let {phase}_pins_ua = -pins_late * 1e6",
+                  f"let {phase}_early_ua = -supply_early * 1e6",
+                  f"let {phase}_late_ua = -supply_late * 1e6",
+                  f"let {phase}_drift_pct = abs({phase}_late_ua - {phase}_early_ua) / {phase}_late_ua * 100"]
+        if phase == "standby":
+            lines += [f"meas tran droop_late avg droop_supply from={late_from}n to={late_to}n",
+                      "let standby_droop_ua = droop_late * 1e6"]
+    lines += ["", f"meas tran vwl_sleep find v(xdut.vwl) at={IDLE_END_NS}n",
+              f"meas tran vddp_sleep find v(xdut.vddp) at={IDLE_END_NS}n",
+              "let vwl_sleep_mv = vwl_sleep * 1000", "let vddp_sleep_mv = vddp_sleep * 1000", "",
               "* LATCHES THAT LOST THEIR SIDE",
               "let half = supply / 2", "let undecided_latches = 0"]
     lines += [f"let undecided_latches = undecided_latches + (vecmin(abs(v({first}) - v({second}))) lt half)"
               for first, second in latches]
-    lines += ["", "print early_ua late_ua drift_pct undecided_latches droop_ua rest_ua",
-              f"if (drift_pct lt {STANDBY_DRIFT_PCT}) * (undecided_latches eq 0)",
-              "  let macro_ua = late_ua", "  print macro_ua", "else",
-              "  echo standby_macro: the supply has not settled or a latch has lost its side, so no figure", "end",
-              ".endc", ".end"]
+    lines += ["", "print standby_early_ua standby_late_ua standby_drift_pct standby_droop_ua standby_pins_ua",
+              "print sleep_early_ua sleep_late_ua sleep_drift_pct sleep_pins_ua",
+              "print vwl_sleep_mv vddp_sleep_mv undecided_latches"]
+    settled = {"standby": f"(standby_drift_pct lt {IDLE_DRIFT_PCT})", "sleep": "(sleep_late_ua lt sleep_early_ua)"}
+    for phase, condition in settled.items():
+        lines += [f"if {condition} * (undecided_latches eq 0)",
+                  f"  let {phase}_ua = {phase}_late_ua", f"  print {phase}_ua", "else",
+                  f"  echo sleep_current: the {phase} supply has not settled or a latch has lost its side, so no figure",
+                  "end"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -765,7 +807,7 @@ def read_path(write_driver):
     lines += [f"Xdummy_{c} vdd vdd dwl_{c} vdd 0 sram_cell" for c in range(columns)]
     lines += [f"Xreplica_{r} rbl {f'dwl_{far}' if r < k else '0'} vdd 0 sram_replica_cell" for r in range(rows)]
     lines += [f"Crbl rbl 0 {RBL_WIRE_FF}f", "Xprecharge_rbl rbl rbl pchb vdd precharge",
-              "Xtiming rbl rden sae vdd 0 replica_timing"]
+              "Xtiming rbl rden sae vddp 0 replica_timing"]
     return lines
 
 
@@ -798,11 +840,13 @@ def sense():
     for i in range(4):
         lines += [f"Va{i} a{i}_src 0 {{vdd}}", f"Ra{i} a{i}_src a{i} {{rsource}}"]
     lines += ["Vtrim1 trim1_src 0 {vdd*trim1}", "Rtrim1 trim1_src trim1 {rsource}",
-              "Vtrim0 trim0_src 0 {vdd*trim0}", "Rtrim0 trim0_src trim0 {rsource}", "",
-              "* READ ASSIST AND ROW DRIVE",
-              "Xdroop vdd trim1 trim0 vwl 0 wl_droop",
-              "Xdecoder a0 a1 a2 a3 wlen rden vwl " + " ".join(f"wl{r}" for r in range(rows))
-              + " dwl vdd 0 row_decoder", ""] + read_path("Xwrite vdd 0 bl blb vdd 0 write_driver") + ["",
+              "Vtrim0 trim0_src 0 {vdd*trim0}", "Rtrim0 trim0_src trim0 {rsource}",
+              "Vsleep sleep_src 0 0", "Rsleep sleep_src sleep {rsource}", "",
+              "* GATED SUPPLY, READ ASSIST AND ROW DRIVE",
+              POWER_GATE,
+              "Xdroop vdd trim1 trim0 slp vwl 0 wl_droop",
+              "Xdecoder a0 a1 a2 a3 wlen rden slp vwl " + " ".join(f"wl{r}" for r in range(rows))
+              + " dwl vddp vdd 0 row_decoder", ""] + read_path("Xwrite vddp 0 bl blb vddp 0 write_driver") + ["",
               "* AMPLIFIER UNDER TEST BEHIND THE SKEW SOURCES",
               "Vskew_bl sa_bl bl 0", "Vskew_blb sa_blb blb 0",
               "Xsense sa_bl sa_blb sae q vdd 0 sense_amp", "Cq q 0 {cload}", "",
@@ -855,14 +899,15 @@ def model_stages():
     lines += ["", "* CONTROL, READ ASSIST AND ROW DRIVE",
               "Xcontrol clk cen wen a0 a1 a2 a3 " + " ".join(f"d{b}" for b in range(BITS))
               + " a_l0 a_l1 a_l2 a_l3 " + " ".join(f"d_l{b}" for b in range(BITS))
-              + " pchb wlen wren rden sae vdd 0 control",
-              "Xdroop vdd trim1 trim0 vwl 0 wl_droop",
-              "Xdecoder a_l0 a_l1 a_l2 a_l3 wlen rden vwl " + " ".join(f"wl{r}" for r in range(WORDS))
-              + " dwl vdd 0 row_decoder", ""]
-    lines += read_path(f"Xwrite d_l{BITS - 1} wren bl blb vdd 0 write_driver")
+              + " pchb wlen wren rden sae slp vddp 0 control",
+              POWER_GATE,
+              "Xdroop vdd trim1 trim0 slp vwl 0 wl_droop",
+              "Xdecoder a_l0 a_l1 a_l2 a_l3 wlen rden slp vwl " + " ".join(f"wl{r}" for r in range(WORDS))
+              + " dwl vddp vdd 0 row_decoder", ""]
+    lines += read_path(f"Xwrite d_l{BITS - 1} wren bl blb vddp 0 write_driver")
     lines += ["", "* PRECHARGE AND WRITE DRIVERS OF THE OTHER 15 COLUMNS, ON THEIR BITLINE WIRE"]
     for c in range(BITS - 1):
-        lines += [f"Xprecharge_{c} bl{c} blb{c} pchb vdd precharge", f"Xwrite_{c} d_l{c} wren bl{c} blb{c} vdd 0 write_driver",
+        lines += [f"Xprecharge_{c} bl{c} blb{c} pchb vdd precharge", f"Xwrite_{c} d_l{c} wren bl{c} blb{c} vddp 0 write_driver",
                   f"Cbl{c} bl{c} 0 {BL_WIRE_FF}f", f"Cblb{c} blb{c} 0 {BL_WIRE_FF}f"]
     lines += ["", "* AMPLIFIER OF COLUMN 15, AND THE OTHER 15 AS THE CHARGE THEIR GATES DRAW TO HALF SWING",
               "Xsense bl blb sae q vdd 0 sense_amp", "Cq q 0 {cload}", f"Csae_load sae 0 {SAE_LOAD_FF}f"]
@@ -962,14 +1007,175 @@ def array_read():
     return "\n".join(lines) + "\n"
 
 
+# SLEEP FUNCTION DECK
+# Two words are written and one read before sleep. In sleep a write and a read are attempted
+# early, while the gated blocks are still emptying, and again late. SLEEP falls exactly tWAKE
+# before the first permitted edge, which writes a third word, and the three words are read back.
+SLEEP_PERIOD_NS = 20
+WAKE_NS = 45  # tWAKE, SLEEP falling to the first permitted edge
+SLEEP_CYCLES = [("W", 3, 0x3C5A), ("W", 12, 0xC3A5), ("R", 3, None), ("N", None, None),
+                ("W", 12, 0xFFFF), ("R", 12, None), ("N", None, None), ("N", None, None), ("N", None, None),
+                ("W", 3, 0x0000), ("R", 12, None), ("N", None, None), ("N", None, None), ("N", None, None),
+                ("W", 5, 0x6969), ("R", 12, None), ("R", 3, None), ("R", 5, None)]
+SLEEP_RISE_CYCLE = 3  # SLEEP rises in this cycle's low phase, and the next cycles are asleep
+SLEEP_AWAKE_CYCLE = 14  # the first permitted edge after SLEEP falls
+SLEEP_LOW_PHASE_NS = 5  # SLEEP rises this long into a low phase
+
+
+class SleepStimulus(Stimulus):
+    def __init__(self):
+        super().__init__(SLEEP_CYCLES, SLEEP_PERIOD_NS)
+        self.rise = self.edge(SLEEP_RISE_CYCLE) + 0.5 * self.period + SLEEP_LOW_PHASE_NS
+        self.fall = self.edge(SLEEP_AWAKE_CYCLE) - WAKE_NS
+        if not 0.5 * self.period < (self.fall - self.first) % self.period < self.period:
+            raise ValueError("SLEEP must fall while CLK is low: choose tWAKE or the period again")
+
+    def asleep(self, k):
+        return self.rise < self.edge(k) < self.edge(SLEEP_AWAKE_CYCLE)
+
+    def sleep(self):
+        return [(0.0, 0), (self.rise, 0), (self.rise + EDGE_NS, 1), (self.fall, 1), (self.fall + EDGE_NS, 0)]
+
+
+def sleep_checks(stimulus):
+    """Bits read back right, with nothing written or read in sleep, and Q sampled at the end of
+    sleep against the last read before it."""
+    lines = ["let good_bits = 0"]
+    written, held = {}, None
+    for k, (operation, address, data) in enumerate(stimulus.cycles):
+        if operation == "N" or stimulus.asleep(k):
+            continue
+        if operation == "W":
+            written[address] = data
+            continue
+        i = index(stimulus.edge(k) + stimulus.period - 0.3)
+        lines += [f"let good_bits = good_bits + (v(q{b})[{i}] {'gt' if written[address] >> b & 1 else 'lt'} half)"
+                  for b in range(BITS)]
+        if stimulus.edge(k) < stimulus.rise:
+            held = written[address]
+    i = index(stimulus.fall - 0.3)
+    lines += [f"let good_bits = good_bits + (v(q{b})[{i}] {'gt' if held >> b & 1 else 'lt'} half)" for b in range(BITS)]
+    return lines
+
+
+def sleep_function():
+    stimulus = SleepStimulus()
+    vectors = ["v(vdd)", "v(xdut.vwl)", "v(xdut.vddp)", "v(xdut.slp)"] + [f"v(q{b})" for b in range(BITS)]
+    vectors += [f"v(xdut.wl{r})" for r in range(WORDS)] + ["v(xdut.dwl)"]
+    body = control_start(stimulus, vectors) + sleep_checks(stimulus)
+    asleep_from, asleep_to = ns(stimulus.rise), ns(stimulus.fall)
+    body += ["let wl_sleep = 0 * v(xdut.dwl)"]
+    body += [f"let wl_sleep = (wl_sleep gt v(xdut.wl{r})) * wl_sleep + (wl_sleep le v(xdut.wl{r})) * v(xdut.wl{r})"
+             for r in range(WORDS)]
+    body += ["let wl_sleep = (wl_sleep gt v(xdut.dwl)) * wl_sleep + (wl_sleep le v(xdut.dwl)) * v(xdut.dwl)",
+             f"meas tran wl_highest max wl_sleep from={asleep_from}n to={asleep_to}n",
+             f"meas tran vddp_end find v(xdut.vddp) at={asleep_to}n",
+             f"meas tran t_vddp when v(xdut.vddp)=half rise=1 td={asleep_to}n",
+             f"meas tran t_slp when v(xdut.slp)=half fall=1 td={asleep_to}n",
+             "let sleep_wl_mv = wl_highest * 1000", "let sleep_vddp_mv = vddp_end * 1000",
+             f"let wake_vddp_ns = (t_vddp - {asleep_to}e-9) * 1e9", f"let wake_slp_ns = (t_slp - {asleep_to}e-9) * 1e9",
+             "print good_bits sleep_wl_mv sleep_vddp_mv wake_vddp_ns wake_slp_ns"]
+    return deck("sram16x16 sleep_function: words kept through sleep, accesses in sleep ignored, accesses from the "
+                "first permitted edge", stimulus, body, max_step_ns=PATTERN_MAX_STEP_NS)
+
+
+# WAKE-UP DECK
+# The droop stage starts from its sleep state, as after a long sleep: bias, VWL and VDDP at VSS.
+# Reads of word 15 follow from the first permitted edge, each raising word line 15 and DWL for as
+# long as a self-timed read at ss_cold holds WLEN. The bias takes 1.5 us at ss_cold to come up,
+# longer than 64 reads, so the reads go on for 2.4 us, past the release of the bypass.
+WAKE_SLEEP_FALL_NS = 10
+WAKE_PERIOD_NS = 20
+WAKE_READS = 120
+WAKE_MAX_STEP_NS = 0.5  # between edges; the reads' edges set their own steps
+WAKE_WLEN_NS = (0.9, 3.0)  # WLEN rises and falls this long after the edge; RDEN leads it by 0.6 ns
+
+
+def word_line(name, port, cells, replica=0):
+    """A drawn word line as a ladder of its extracted wiring, with the cells' access gates on it.
+    Data cells have both bitlines at VDD; replica cells pull on RBL, held at VDD."""
+    wire = DWL_WIRE_FF if name == "dwl" else WL_WIRE_FF
+    lines, previous = [], port
+    for c in range(BITS):
+        lines += [f"R{name}_{c} {previous} {name}_{c} {WL_RES_OHM}", f"C{name}_{c} {name}_{c} 0 {wire / BITS:.4g}f"]
+        previous = f"{name}_{c}"
+    lines += [f"X{name}_cell_{c} vdd vdd {name}_{c} vdd 0 sram_cell" for c in range(cells)]
+    lines += [f"X{name}_replica_{r} vdd {previous} vdd 0 sram_replica_cell" for r in range(replica)]
+    return lines
+
+
+def pulse_train(name, rise_ns, fall_ns, first_ns, count):
+    points = [(0.0, 0)]
+    for k in range(count):
+        edge = first_ns + k * WAKE_PERIOD_NS
+        points += [(edge + rise_ns, 0), (edge + rise_ns + EDGE_NS, 1), (edge + fall_ns, 1), (edge + fall_ns + EDGE_NS, 0)]
+    return source(name, name, points)
+
+
+def wake_vwl():
+    first = WAKE_SLEEP_FALL_NS + WAKE_NS
+    last = first + WAKE_READS * WAKE_PERIOD_NS
+    rise, fall = WAKE_WLEN_NS
+    lines = ["wake_vwl: VWL through back-to-back reads from the first permitted edge after SLEEP falls",
+             HEADER.strip(),
+             f".param rsource={RSOURCE}  $ host driver impedance",
+             f".param trim1={TRIM[0]} trim0={TRIM[1]}  $ word-line underdrive code",
+             f".csparam supply={{vdd}} period={WAKE_PERIOD_NS}n first={first}n last={last}n sixty_fourth={first + 64 * WAKE_PERIOD_NS}n", "",
+             "* SUPPLY", "Vdd vdd 0 {vdd}", "", "* SLEEP, ADDRESS AND ENABLES THROUGH THE DRIVE IMPEDANCE"]
+    lines += source("sleep", "sleep", [(0.0, 1), (WAKE_SLEEP_FALL_NS, 1), (WAKE_SLEEP_FALL_NS + EDGE_NS, 0)])
+    for i in range(4):
+        lines += [f"Va{i} a{i}_src 0 {{vdd}}", f"Ra{i} a{i}_src a{i} {{rsource}}"]
+    lines += pulse_train("rden", rise - 0.6, fall, first, WAKE_READS)
+    lines += pulse_train("wlen", rise, fall, first, WAKE_READS)
+    lines += ["Vtrim1 trim1_src 0 {vdd*trim1}", "Rtrim1 trim1_src trim1 {rsource}",
+              "Vtrim0 trim0_src 0 {vdd*trim0}", "Rtrim0 trim0_src trim0 {rsource}", "",
+              "* GATED SUPPLY, READ ASSIST AND ROW DRIVE",
+              "* No control block drives PCHB, WREN and SAE here, so their clamps sit on VSS.",
+              "Xgate sleep 0 0 0 slp vddp vdd 0 power_gate",
+              "Xdroop vdd trim1 trim0 slp vwl 0 wl_droop",
+              "Xdecoder a0 a1 a2 a3 wlen rden slp vwl " + " ".join(f"wl{r}" for r in range(WORDS))
+              + " dwl vddp vdd 0 row_decoder", "",
+              "* CODE 11 REFERENCE, AWAKE FROM THE START",
+              "Xreference vdd vdd vdd 0 vwl_11 0 wl_droop", "",
+              "* WORD LINE 15 AND DWL AS DRAWN, THE OTHER WORD LINES AS THEIR WIRE"]
+    lines += word_line("wl15", "wl15", BITS) + word_line("dwl", "dwl", BITS, netlist.REPLICA_ON)
+    lines += [f"Cwl{r} wl{r} 0 {WL_WIRE_FF}f" for r in range(WORDS - 1)]
+    lines += ["", "* STORED STATES"]
+    lines += [f".ic v(xwl15_cell_{c}.q)={{vdd*{CHECKERBOARD >> c & 1}}} v(xwl15_cell_{c}.qb)={{vdd*{1 - (CHECKERBOARD >> c & 1)}}}"
+              for c in range(BITS)]
+    lines += [f".ic v(xdwl_cell_{c}.q)=0 v(xdwl_cell_{c}.qb)={{vdd}}" for c in range(BITS)]
+    lines += ["", ".options klu", f".tran 0.1n {ns(last + 100)}n 0 {WAKE_MAX_STEP_NS}n", "", ".control", "set num_threads=1",
+              "save v(vwl) v(vwl_11) v(slp) v(wl15) v(xdroop.ready_n) v(xdroop.bias)", "run",
+              "let half = supply / 2",
+              f"meas tran t_slp when v(slp)=half fall=1",
+              f"meas tran t_ready when v(xdroop.ready_n)=half fall=1",
+              "meas tran vwl_first find v(vwl) at=$&first",
+              "meas tran vwl_lowest min v(vwl) from=$&first to=$&last",
+              "meas tran vwl_lowest_64 min v(vwl) from=$&first to=$&sixty_fourth",
+              "meas tran vwl_reference avg v(vwl_11) from=$&first to=$&last",
+              f"let slp_ns = (t_slp - {WAKE_SLEEP_FALL_NS}e-9) * 1e9",
+              f"let ready_ns = (t_ready - {WAKE_SLEEP_FALL_NS}e-9) * 1e9",
+              "let first_droop_mv = (supply - vwl_first) * 1000",
+              "let droop11_mv = (supply - vwl_reference) * 1000",
+              "let lowest_droop_mv = (supply - vwl_lowest) * 1000",
+              "let margin_64_mv = (vwl_lowest_64 - vwl_reference) * 1000",
+              "let margin_mv = (vwl_lowest - vwl_reference) * 1000",
+              "let reads_before_ready = floor((t_ready - first) / period)",
+              "print slp_ns ready_ns reads_before_ready first_droop_mv lowest_droop_mv droop11_mv margin_64_mv margin_mv",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 OUTPUTS = {"pattern.sp": pattern, "critical.sp": critical, "access.sp": access, "power.sp": power,
-           "standby.sp": standby, "standby_macro.sp": standby_macro, "sense.sp": sense,
+           "standby.sp": standby, "sleep_current.sp": sleep_current, "sense.sp": sense,
            "array_read.sp": array_read, "model_stages.sp": model_stages,
            "model_reference.sp": model_reference}
 OUTPUTS.update({f"timing/setup_hold_{pin.lower()}_{level}.sp": (lambda pin=pin, level=level: setup_hold(pin, level))
                 for pin, level in TIMING_PINS})
 OUTPUTS["timing/min_high.sp"] = min_high
 OUTPUTS["early_inputs.sp"] = early_inputs
+OUTPUTS["wake_vwl.sp"] = wake_vwl
+OUTPUTS["sleep_function.sp"] = sleep_function
 
 if __name__ == "__main__":
     for name, make in OUTPUTS.items():

@@ -13,7 +13,7 @@ Vselect select_source 0 0
 Rselect select_source wlb {rsource}
 
 * WORD LINE
-Xdroop vdd trim1 trim0 vwl 0 wl_droop
+Xdroop vdd trim1 trim0 0 vwl 0 wl_droop
 * One word-line driver of the row decoder, at its sizes, with its row gate output held low. The whole
 * decoder would multiply the time of each sweep point by five.
 XMNdriver wl0 wlb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58

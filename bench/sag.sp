@@ -28,7 +28,7 @@ Rpchb pchb_source pchb {rsource}
 * WORD LINES
 * A data row and the dummy row, each on a driver of the row decoder's sizes and 55 fF of load, above
 * the 43.5 fF and 49.1 fF that the drawn WL15 and DWL take from a 1.58 V step at tt.
-Xdroop vdd trim1 trim0 vwl 0 wl_droop
+Xdroop vdd trim1 trim0 0 vwl 0 wl_droop
 XMNdriver wl rowb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 XMPdriver wl rowb vwl vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMNdummy dwl rowb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58

@@ -15,7 +15,7 @@ Rselect select_source wlb {rsource}
 
 * WORD LINE
 * One word-line driver of the row decoder, at its sizes, with its row gate output held low.
-Xdroop vdd trim1 trim0 vwl 0 wl_droop
+Xdroop vdd trim1 trim0 0 vwl 0 wl_droop
 XMNdriver wl0 wlb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 XMPdriver wl0 wlb vwl vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
 

@@ -8,13 +8,16 @@ cells are drawn under logic rules. Read stability at low supply comes from word-
 every word-line driver takes its high level from a rail VWL that a droop stage holds below VDD,
 by an amount set by two static trim pins. The sense amplifiers are fired by a replica column on
 the far end of a dummy word line, so the sense timing follows both the assist and the word-line
-delay.
+delay. A sleep mode keeps the stored words and Q at a fraction of a microampere.
 
 Block diagram
 -------------
 
 ::
 
+      SLEEP -->+------------+  VDDP to control, predecoders, write drivers, replica timing
+               | power_gate |  SLP to the clamps, the droop stage and the clock
+               +------------+
                 TRIM1 TRIM0
                      |
                +-----v-----+  VWL, decoupled to VDD
@@ -44,6 +47,7 @@ A[3:0]    input     word address, latched at the rising edge
 D[15:0]   input     write data, latched at the rising edge
 Q[15:0]   output    read data, held until the next read
 TRIM[1:0] input     static word-line underdrive code, 10 in use
+SLEEP     input     sleep, active high: no access, the words and Q are kept
 VDD, VSS  supply    one supply for the array and the periphery
 ========= ========= ================================================================
 
@@ -79,6 +83,27 @@ CEN   WEN   Access at the rising edge of CLK
 A read is self-timed: SAE ends the word line once the amplifiers have resolved. A write keeps the
 word line on for the whole high phase, so the high phase must be long enough to flip a cell.
 
+Sleep
+~~~~~
+
+With SLEEP high no clock edge starts an access, the stored words and Q are kept, and the macro
+draws the leakage of its array, sense amplifiers and Q latches only. The control, the predecoders,
+the write drivers and the replica timing lose their supply behind a header, the droop stage's bias
+is off and VWL is held at VSS, and every word line is held low. SLEEP may change only while CLK is
+low and CEN is high, at least 5 ns before the next rising edge, and is held for at least one cycle.
+The first access may come tWAKE after SLEEP falls. VWL is then held at VDD, the state of code 00,
+until the droop stage's bias is up, 0.35 to 1.5 us later, and it then settles onto the code-10
+level. Accesses run normally through that time (``doc/sleep_notes.rst``).
+
+::
+
+           +----+    +----+    +----+    +----+    +----+
+    CLK ---+    +----+    +----+    +----+    +----+    +---
+             ___________________________
+    SLEEP __/                           \______________________
+                                         |<---- tWAKE ---->|
+    CEN   ==========(high)======================X== first access
+
 Timing
 ------
 
@@ -105,6 +130,9 @@ tCKH (measured)   shortest CLK high phase that writes   1.25 ns    0.425 ns   ti
 tCKH              CLK high phase, specified minimum     4 ns       4 ns       timing notes
 tACC              CLK to Q, far word and column         3.84 ns    1.30 ns    access row, model bench
 tCYC              cycle time as verified                20 ns      20 ns      pattern row
+tSLS              SLEEP change before a rising edge     5 ns       5 ns       sleep_function row
+tWAKE             SLEEP falling to the first access     45 ns      45 ns      sleep_function and
+                                                                              wake_vwl rows
 ================= ===================================== ========== ========== ====================
 
 ss_cold is ss, 1.4 V, -20 C and ff_hot is ff, 1.95 V, 85 C. A negative setup time means that an

@@ -311,3 +311,62 @@ ns between edges, which moved its Q edges by 10 ps at most at tt and by -12 to +
 against 0.2 ns steps (one-off pairs of runs from the same run folders, 32 edges each), far inside
 the 16 ns before its sample points. The clean-clone CI of d38230a then took 24 min 37 s, and
 ``make typical`` 10 min 8 s on an idle machine.
+
+Sense output latch slow with 0.2 um PMOS
+----------------------------------------
+
+The sense amplifier's output latch and Q buffer stay on VDD in sleep, so their PMOS were first made
+0.2 um long, 1.8 times wider. SAE to Q for a read of 0 at ss_cold then rose from 0.895 to 1.144
+ns (model bench, stages deck), 0.06 ns under the stage row's 1.2 ns. An off PMOS of 0.2 um carries
+0.57 times the current of one of 0.15 um at ss and -20 C, and the wider devices doubled the load on
+``qn``, which rises through a stack of two. Fix: 0.18 um at 1.5 times the width, which carries
+0.68 times the current and leaks 1.4 nA a micron at ff_hot. The stage came to 1.037 ns
+(``signoff sim signoff/sram16x16.toml model --corner ss_cold`` on the working tree).
+
+Input pins fed the gated supply
+-------------------------------
+
+The first ``sleep_function`` run at tt left VDDP at 0.78 V after 160 ns of sleep, although the
+discharge device pulls it to VSS. CEN and WEN sat at VDD and went straight to the input latches'
+pass gates. The pass PMOS conducted with its gate at the empty supply, and its drain junction on the
+pin conducted into an n-well on VDDP, so the pins drove VDDP against the discharge NMOS, a current
+that the supply meter of the bench did not see. Fix: every input pin goes through a buffer in
+``control``, so it meets only gates, and the sleep bench meters every input pin's source with VDD.
+VDDP then sat at 0.05 mV at the end of sleep, and the pins draw under 1 pA.
+
+Floating mirror node in sleep
+-----------------------------
+
+``wl_droop`` alone in sleep at ff_hot, from an operating point, drew 0.67 uA. With the sinks off
+the mirror node floated to 1.26 V, which turned on the eight pass devices (76 nA each) and the
+mirror diode, all into VWL held at VSS. Fix: two 0.42/0.3 um PMOS hold the mirror node and the
+followers' gate at VDD in sleep. The stage then drew 0.1 nA.
+
+A write in sleep reached the cells at ss_cold
+---------------------------------------------
+
+``sleep_function`` at ss_cold read 72 of 80 bits, and a word line rose to 1.30 V in sleep. The
+write attempted 5 ns after SLEEP rose went through. VDDP empties over some 100 ns, so ``control``
+still ran, and SLP, which the clamps wait for, rose 9.3 ns after SLEEP, since it was made from the
+header's gate driver, slowed by 60 um2 of header gate. Fix: SLP stops the control's inner clock
+while it is high, and it is made from a light copy of the SLEEP buffer, so it rises within about 1
+ns. The run then read 80 of 80 bits at ss_cold and tt, with every word line under 8 uV in sleep.
+
+Sleep current never settled within 1%
+-------------------------------------
+
+With windows 400 to 800 ns after SLEEP rose, the whole macro's sleep current still fell by 15% from
+one window to the next at ff_hot and by 48% at tt. Floating nodes such as the sense amplifiers'
+tails charge through subthreshold devices, so their current falls as one over time and never meets
+a 1% test. Fix: the sleep windows run from 1 to 3 us after SLEEP rose, and the figure is taken when
+the late window lies below the early one, which bounds the settled current from above. At ff_hot
+the two windows then agreed within 0.7%.
+
+Bias start-up longer than 64 reads
+----------------------------------
+
+``wake_vwl`` first ran 64 reads from the first permitted edge. At ss_cold the bias-ready flag
+came 1.52 us after SLEEP fell, after the last read, so the reads never saw the bypass let go, when
+VWL settles onto the droop stage's loop. Fix: 120 reads over 2.4 us, and the row takes the lowest
+VWL over all of them. The lowest point then came after the release, 20.6 mV above VDD less the
+code-11 droop at ss_cold and 28.6 mV at fs_cold.

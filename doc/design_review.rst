@@ -5,7 +5,8 @@ The plan was reviewed before design by readers who had no part in it, working co
 through it from single-device operating points and hand calculation. A second review of the plan
 added the cases C1 to C3. A review of the first cut as built added E1 to E3, and a review of the
 plan for the drawn array, the model and the logic added D1 to D5, and a review of the drawn array,
-the model, the logic and the datasheet as built added F1 to F10. The table keeps each fault found,
+the model, the logic and the datasheet as built added F1 to F10. A review of the plan for the sleep
+mode added S1 and S2. The table keeps each fault found,
 the fix taken and what covers it now. Where the cover is a pending row, the fault is not yet shown
 closed.
 
@@ -254,3 +255,26 @@ closed.
      - Each statement corrected against its run, the README's history moved to the design notes,
        and the layout script's single-letter constants and colon chains reworded.
      - The documents, checked with docutils for reST errors.
+   * - S1
+     - At ff, 1.95 V, 85 C an off PMOS of L = 0.15 um leaks some 50 nA a micron, so the periphery
+       leaks about 7.5 uA even with the droop stage off, and holding VWL at VDD in sleep adds 2.5
+       uA through the word-line drivers.
+     - breaks a budget
+     - The periphery runs from VDDP behind a 200/0.3 um header that SLEEP opens, with VDDP pulled
+       to VSS in sleep. The sense amplifiers with their Q latches, the row gates and drivers, the
+       droop stage and ``power_gate`` stay on VDD, every PMOS of them that is off in sleep at
+       least 0.18 um long. PCHB, WREN, SAE and the predecoded lines are clamped, VWL is held at
+       VSS, and every input pin meets only gates.
+     - Row ``sleep_current`` at every corner, the leakage tally in ``doc/sleep_notes.rst``, and
+       the fault ``tests/faults/bypass_on_in_sleep.patch``.
+   * - S2
+     - After SLEEP falls the droop stage's bias needs 0.5 to 1.5 us to come up, and until then
+       VWL has only its capacitor, so back-to-back reads from the first edge would pull it below
+       the code-11 droop. A check of the first access alone would pass.
+     - breaks function
+     - VWL is held at VDD through the bypass from SLEEP's fall, and at power-up, until a
+       bias-ready detector (two sink units against one source unit) trips. The first access is
+       permitted tWAKE = 45 ns after SLEEP falls.
+     - Rows ``wake_vwl`` (120 back-to-back reads from the first permitted edge, from the sleep
+       state, at every corner) and ``sleep_function`` (the macro at every corner), and tWAKE in
+       the datasheet.

@@ -57,3 +57,7 @@ set_input_delay -clock clk -max $host_input_max $host_inputs
 set_input_delay -clock clk -min $host_input_min $host_inputs
 set_output_delay -clock clk -max $host_output_max $host_outputs
 set_output_delay -clock clk -min $host_output_min $host_outputs
+
+# STATIC OUTPUT
+# SLEEP is tied low and may change only while the macro is idle with its clock low, so it is static.
+set_false_path -to [get_ports SLEEP]

@@ -9,10 +9,12 @@ module access_tb;
     logic [15:0] d = 16'h0000;
     logic [15:0] q;
     logic [1:0]  trim = 2'b10;
+    logic        sleep = 1'b0;
     real         vdd;
     real         edge_ns, change_ns, read1_ns, read0_ns;
 
-    sram16x16 dut (.CLK(clk), .CEN(cen), .WEN(wen), .A(a), .D(d), .Q(q), .TRIM(trim), .VDD(vdd));
+    sram16x16 dut (.CLK(clk), .CEN(cen), .WEN(wen), .A(a), .D(d), .Q(q), .TRIM(trim), .SLEEP(sleep),
+                   .VDD(vdd));
 
     always @(q[15]) change_ns = $realtime;
 

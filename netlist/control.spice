@@ -1,9 +1,38 @@
 .subckt control CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + A_L0 A_L1 A_L2 A_L3 D_L0 D_L1 D_L2 D_L3 D_L4 D_L5 D_L6 D_L7 D_L8 D_L9 D_L10 D_L11 D_L12 D_L13 D_L14 D_L15
-+ PCHB WLEN WREN RDEN SAE VDD VSS
++ PCHB WLEN WREN RDEN SAE SLP VDD VSS
 * CLOCK
-Xclk1 CLK clock_b VDD VSS control_inv
+* SLP holds the inner clock low from SLEEP's rise, while this block still has its supply, until
+* the wake delay has passed, so no edge in sleep starts an access.
+Xslp SLP awake VDD VSS control_inv
+Xclk1 CLK awake clock_b VDD VSS control_nand2
 Xclk2 clock_b clock VDD VSS control_inv
+
+* INPUT BUFFERS
+* Each pin meets only gates. A pin taken straight to a latch's pass gate would feed the gated
+* supply in sleep through the pass device and its drain junction.
+Xin_cen CEN cen_in VDD VSS control_input
+Xin_wen WEN wen_in VDD VSS control_input
+Xin_a0 A0 a0_in VDD VSS control_input
+Xin_a1 A1 a1_in VDD VSS control_input
+Xin_a2 A2 a2_in VDD VSS control_input
+Xin_a3 A3 a3_in VDD VSS control_input
+Xin_d0 D0 d0_in VDD VSS control_input
+Xin_d1 D1 d1_in VDD VSS control_input
+Xin_d2 D2 d2_in VDD VSS control_input
+Xin_d3 D3 d3_in VDD VSS control_input
+Xin_d4 D4 d4_in VDD VSS control_input
+Xin_d5 D5 d5_in VDD VSS control_input
+Xin_d6 D6 d6_in VDD VSS control_input
+Xin_d7 D7 d7_in VDD VSS control_input
+Xin_d8 D8 d8_in VDD VSS control_input
+Xin_d9 D9 d9_in VDD VSS control_input
+Xin_d10 D10 d10_in VDD VSS control_input
+Xin_d11 D11 d11_in VDD VSS control_input
+Xin_d12 D12 d12_in VDD VSS control_input
+Xin_d13 D13 d13_in VDD VSS control_input
+Xin_d14 D14 d14_in VDD VSS control_input
+Xin_d15 D15 d15_in VDD VSS control_input
 
 * INPUT LATCHES
 * Transparent only while CLK is low and precharge is on. Precharge starts after a copy of the
@@ -11,28 +40,28 @@ Xclk2 clock_b clock VDD VSS control_inv
 * word line or the write drivers are still on.
 Xopen clock PCHB lopen VDD VSS control_nor2
 Xopenb lopen lopenb VDD VSS control_inv
-Xlcen CEN lopen lopenb cen_l VDD VSS control_latch
-Xlwen WEN lopen lopenb wen_l VDD VSS control_latch
-Xla0 A0 lopen lopenb A_L0 VDD VSS control_latch
-Xla1 A1 lopen lopenb A_L1 VDD VSS control_latch
-Xla2 A2 lopen lopenb A_L2 VDD VSS control_latch
-Xla3 A3 lopen lopenb A_L3 VDD VSS control_latch
-Xld0 D0 lopen lopenb D_L0 VDD VSS control_latch
-Xld1 D1 lopen lopenb D_L1 VDD VSS control_latch
-Xld2 D2 lopen lopenb D_L2 VDD VSS control_latch
-Xld3 D3 lopen lopenb D_L3 VDD VSS control_latch
-Xld4 D4 lopen lopenb D_L4 VDD VSS control_latch
-Xld5 D5 lopen lopenb D_L5 VDD VSS control_latch
-Xld6 D6 lopen lopenb D_L6 VDD VSS control_latch
-Xld7 D7 lopen lopenb D_L7 VDD VSS control_latch
-Xld8 D8 lopen lopenb D_L8 VDD VSS control_latch
-Xld9 D9 lopen lopenb D_L9 VDD VSS control_latch
-Xld10 D10 lopen lopenb D_L10 VDD VSS control_latch
-Xld11 D11 lopen lopenb D_L11 VDD VSS control_latch
-Xld12 D12 lopen lopenb D_L12 VDD VSS control_latch
-Xld13 D13 lopen lopenb D_L13 VDD VSS control_latch
-Xld14 D14 lopen lopenb D_L14 VDD VSS control_latch
-Xld15 D15 lopen lopenb D_L15 VDD VSS control_latch
+Xlcen cen_in lopen lopenb cen_l VDD VSS control_latch
+Xlwen wen_in lopen lopenb wen_l VDD VSS control_latch
+Xla0 a0_in lopen lopenb A_L0 VDD VSS control_latch
+Xla1 a1_in lopen lopenb A_L1 VDD VSS control_latch
+Xla2 a2_in lopen lopenb A_L2 VDD VSS control_latch
+Xla3 a3_in lopen lopenb A_L3 VDD VSS control_latch
+Xld0 d0_in lopen lopenb D_L0 VDD VSS control_latch
+Xld1 d1_in lopen lopenb D_L1 VDD VSS control_latch
+Xld2 d2_in lopen lopenb D_L2 VDD VSS control_latch
+Xld3 d3_in lopen lopenb D_L3 VDD VSS control_latch
+Xld4 d4_in lopen lopenb D_L4 VDD VSS control_latch
+Xld5 d5_in lopen lopenb D_L5 VDD VSS control_latch
+Xld6 d6_in lopen lopenb D_L6 VDD VSS control_latch
+Xld7 d7_in lopen lopenb D_L7 VDD VSS control_latch
+Xld8 d8_in lopen lopenb D_L8 VDD VSS control_latch
+Xld9 d9_in lopen lopenb D_L9 VDD VSS control_latch
+Xld10 d10_in lopen lopenb D_L10 VDD VSS control_latch
+Xld11 d11_in lopen lopenb D_L11 VDD VSS control_latch
+Xld12 d12_in lopen lopenb D_L12 VDD VSS control_latch
+Xld13 d13_in lopen lopenb D_L13 VDD VSS control_latch
+Xld14 d14_in lopen lopenb D_L14 VDD VSS control_latch
+Xld15 d15_in lopen lopenb D_L15 VDD VSS control_latch
 
 * ACCESS PHASE
 Xacc clock_b cen_l acc VDD VSS control_nor2
@@ -74,6 +103,13 @@ Xrd2 rdenb RDEN VDD VSS control_inv
 .subckt control_inv A Y VDD VSS
 XMN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum: one or two gates of the control logic
 XMP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ twice the NMOS for even edges
+.ends
+
+.subckt control_input A Y VDD VSS
+XMN1 x A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum: the pin's only load
+XMP1 x A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ twice the NMOS for even edges
+XMN2 Y x VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ drives a latch's pass gate and storage node
+XMP2 Y x VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94  $ twice the NMOS for even edges
 .ends
 
 .subckt control_buf A Y VDD VSS

@@ -48,27 +48,35 @@ def array():
 
 
 def decoder():
-    ports = ([f"A{i}" for i in range(4)] + ["WLEN", "RDEN", "VWL"]
-             + [f"WL{r}" for r in range(ROWS)] + ["DWL", "VDD", "VSS"])
+    ports = ([f"A{i}" for i in range(4)] + ["WLEN", "RDEN", "SLP", "VWL"]
+             + [f"WL{r}" for r in range(ROWS)] + ["DWL", "VDDP", "VDD", "VSS"])
     lines = [HEADER + ".subckt row_decoder " + " ".join(ports)]
 
-    def inverter(name, inp, out, wn, wp, why):
+    def inverter(name, inp, out, wn, wp, why, supply="VDDP"):
         lines.append(mos(f"MN{name}", out, inp, "VSS", "VSS", "n", wn, why))
-        lines.append(mos(f"MP{name}", out, inp, "VDD", "VDD", "p", wp, "twice the NMOS for even edges"))
+        lines.append(mos(f"MP{name}", out, inp, supply, supply, "p", wp, "twice the NMOS for even edges"))
 
-    def nand2(name, a, b, out, wn, wp, why):
+    def nand2(name, a, b, out, wn, wp, why, supply="VDDP"):
         lines.append(mos(f"MN{name}a", out, a, f"{name}_x", "VSS", "n", wn, why))
         lines.append(mos(f"MN{name}b", f"{name}_x", b, "VSS", "VSS", "n", wn, "as the stack's other device"))
-        lines.append(mos(f"MP{name}a", out, a, "VDD", "VDD", "p", wp, "one PMOS pulls up alone"))
-        lines.append(mos(f"MP{name}b", out, b, "VDD", "VDD", "p", wp, "as the other PMOS"))
+        lines.append(mos(f"MP{name}a", out, a, supply, supply, "p", wp, "one PMOS pulls up alone"))
+        lines.append(mos(f"MP{name}b", out, b, supply, supply, "p", wp, "as the other PMOS"))
 
-    def nand3(name, a, b, c, out, wn, wp, why):
+    def nand3(name, a, b, c, out, wn, wp, why, supply="VDDP"):
         lines.append(mos(f"MN{name}a", out, a, f"{name}_x", "VSS", "n", wn, why))
         lines.append(mos(f"MN{name}b", f"{name}_x", b, f"{name}_y", "VSS", "n", wn, "as the stack's top device"))
         lines.append(mos(f"MN{name}c", f"{name}_y", c, "VSS", "VSS", "n", wn, "as the stack's top device"))
         for pin, gate in zip("abc", (a, b, c)):
-            lines.append(mos(f"MP{name}{pin}", out, gate, "VDD", "VDD", "p", wp, "one PMOS pulls up alone"))
+            lines.append(mos(f"MP{name}{pin}", out, gate, supply, supply, "p", wp, "one PMOS pulls up alone"))
 
+    def clamp(net):
+        lines.append(mos(f"MNclamp_{net}", net, "SLP", "VSS", "VSS", "n", 0.42,
+                         "minimum: its driver is unpowered in sleep"))
+
+    lines.append("* The complements and predecoders sit on the gated supply VDDP. The row gates and the drivers")
+    lines.append("* stay on VDD, and the predecoded lines are clamped low in sleep, so every row gate holds its")
+    lines.append("* driver's input at VDD and no word line can rise.")
+    lines.append("")
     lines.append("* ADDRESS COMPLEMENTS")
     for i in range(4):
         inverter(f"abar{i}", f"A{i}", f"an{i}", 0.42, 0.84, "minimum: two predecode gates")
@@ -88,10 +96,14 @@ def decoder():
         nand2(f"phi{j}", a3, a2, f"phi{j}_n", 0.84, 0.84, "stack of 2 at twice the minimum")
         inverter(f"phi{j}", f"phi{j}_n", f"phi{j}", 0.84, 1.68, "four row gates and their wire")
 
+    lines.append("* SLEEP CLAMPS")
+    for net in [f"plo{i}" for i in range(4)] + [f"phi{j}" for j in range(4)] + ["dpre"]:
+        clamp(net)
+
     lines.append("* ROW GATES AND WORD-LINE DRIVERS")
     for r in range(ROWS):
         nand2(f"row{r}", f"plo{r % 4}", f"phi{r // 4}", f"wlb{r}", 1.0, 0.84,
-              "stack of 2 driving the 6.5 um word-line driver")
+              "stack of 2 driving the 6.5 um word-line driver", supply="VDD")
         # driver source on VWL, well on VDD
         lines.append(mos(f"MNdrv{r}", f"WL{r}", f"wlb{r}", "VSS", "VSS", "n", 1.5,
                          "pulls the word line down before precharge returns"))
@@ -99,14 +111,14 @@ def decoder():
                          "16 access gates and the wire, from the lowest VWL at ss and -20 C"))
 
     lines.append("* DUMMY PATH")
-    nand3("dpre", "RDEN", "WLEN", "VDD", "dpre_n", 1.0, 0.84, "the predecode NAND3, so the dummy path tracks a row")
+    nand3("dpre", "RDEN", "WLEN", "VDDP", "dpre_n", 1.0, 0.84, "the predecode NAND3, so the dummy path tracks a row")
     inverter("dpre", "dpre_n", "dpre", 0.84, 1.68, "the predecode inverter")
-    nand2("drow", "dpre", "VDD", "dwlb", 1.0, 0.84, "the row gate")
+    nand2("drow", "dpre", "VDD", "dwlb", 1.0, 0.84, "the row gate", supply="VDD")
     lines.append(mos("MNdrvd", "DWL", "dwlb", "VSS", "VSS", "n", 1.5, "a data row's driver"))
     lines.append(mos("MPdrvd", "DWL", "dwlb", "VWL", "VDD", "p", 5.0, "a data row's driver"))
     # the three row gates that a data predecode output also drives
     for load in range(3):
-        nand2(f"dload{load}", "dpre", "VSS", f"dload{load}_n", 1.0, 0.84, "load: a row gate")
+        nand2(f"dload{load}", "dpre", "VSS", f"dload{load}_n", 1.0, 0.84, "load: a row gate", supply="VDD")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -114,28 +126,33 @@ def decoder():
 def top():
     bits = range(COLUMNS)
     ports = (["CLK", "CEN", "WEN"] + [f"A{i}" for i in range(4)] + [f"D{c}" for c in bits]
-             + [f"Q{c}" for c in bits] + ["TRIM1", "TRIM0", "VDD", "VSS"])
+             + [f"Q{c}" for c in bits] + ["TRIM1", "TRIM0", "SLEEP", "VDD", "VSS"])
     lines = [HEADER + ".subckt sram16x16 " + " ".join(ports)]
+    lines.append("* The control, the decoder's predecoders, the write drivers and the replica timing run from")
+    lines.append("* the gated supply vddp. The array, the precharge, the sense amplifiers with their Q latches,")
+    lines.append("* the row gates and drivers and the droop stage stay on VDD.")
+    lines.append("* SLEEP")
+    lines.append("Xgate SLEEP pchb wren sae slp vddp VDD VSS power_gate")
     lines.append("* CONTROL")
     lines.append("Xcontrol CLK CEN WEN " + " ".join(f"A{i}" for i in range(4)) + " "
                  + " ".join(f"D{c}" for c in bits) + " " + " ".join(f"a_l{i}" for i in range(4)) + " "
-                 + " ".join(f"d_l{c}" for c in bits) + " pchb wlen wren rden sae VDD VSS control")
+                 + " ".join(f"d_l{c}" for c in bits) + " pchb wlen wren rden sae slp vddp VSS control")
     lines.append("* READ ASSIST")
-    lines.append("Xdroop VDD TRIM1 TRIM0 vwl VSS wl_droop")
+    lines.append("Xdroop VDD TRIM1 TRIM0 slp vwl VSS wl_droop")
     lines.append("* ROW DECODER")
-    lines.append("Xdecoder " + " ".join(f"a_l{i}" for i in range(4)) + " wlen rden vwl "
-                 + " ".join(f"wl{r}" for r in range(ROWS)) + " dwl VDD VSS row_decoder")
+    lines.append("Xdecoder " + " ".join(f"a_l{i}" for i in range(4)) + " wlen rden slp vwl "
+                 + " ".join(f"wl{r}" for r in range(ROWS)) + " dwl vddp VDD VSS row_decoder")
     lines.append("* ARRAY")
     lines.append("Xarray " + " ".join(f"bl{c}" for c in bits) + " " + " ".join(f"blb{c}" for c in bits) + " "
                  + " ".join(f"wl{r}" for r in range(ROWS)) + " dwl rbl VDD VSS sram_array")
     lines.append("* COLUMNS")
     for c in bits:
         lines.append(f"Xprecharge{c} bl{c} blb{c} pchb VDD precharge")
-        lines.append(f"Xwrite{c} d_l{c} wren bl{c} blb{c} VDD VSS write_driver")
+        lines.append(f"Xwrite{c} d_l{c} wren bl{c} blb{c} vddp VSS write_driver")
         lines.append(f"Xsense{c} bl{c} blb{c} sae Q{c} VDD VSS sense_amp")
     lines.append("* REPLICA COLUMN")
     lines.append("Xprecharge_rbl rbl rbl pchb VDD precharge")
-    lines.append("Xtiming rbl rden sae VDD VSS replica_timing")
+    lines.append("Xtiming rbl rden sae vddp VSS replica_timing")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

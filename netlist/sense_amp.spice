@@ -20,15 +20,18 @@ XMN8 reset s VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 p
 XMP8 reset saeb x2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ series pair at twice the NMOS
 XMP9 x2 s VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ as XMP8
 * OUTPUT LATCH
+* The latch and the buffer hold Q through sleep on VDD, so their PMOS are 0.18 um long: an off
+* device leaks about 2.4 nA a micron at ff and 85 C there, against 49 nA at 0.15 um, and drives
+* 0.68 times the current at ss and -20 C.
 XMN9 qi reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ output latch of two NOR gates, minimum: it drives only the buffer
 XMN10 qi qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ as XMN9
-XMP10 qi reset x3 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ series pair at twice the NMOS
-XMP11 x3 qn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ as XMP10
+XMP10 qi reset x3 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1  $ series pair; 0.18 um long, so it leaks little in sleep, and wider for the same drive
+XMP11 x3 qn VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1  $ as XMP10
 XMN11 qn set VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ as XMN9
 XMN12 qn qi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ as XMN9
-XMP12 qn set x4 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ as XMP10
-XMP13 x4 qi VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ as XMP10
+XMP12 qn set x4 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1  $ as XMP10
+XMP13 x4 qi VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1  $ as XMP10
 * OUTPUT BUFFER
 XMN13 Q qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ 10 fF pin load in 0.3 ns at ss, -20 C
-XMP14 Q qn VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94  $ twice the NMOS for even edges
+XMP14 Q qn VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 as=0.7308 ad=0.7308 ps=5.62 pd=5.62  $ 0.18 um long like the latch, and wider for the same drive
 .ends

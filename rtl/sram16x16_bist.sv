@@ -10,8 +10,11 @@ module sram16x16_bist (
     output logic        WEN,
     output logic [3:0]  A,
     output logic [15:0] D,
+    output logic        SLEEP,      // tied low, a test runs on the awake macro
     input  logic [15:0] Q
 );
+
+    assign SLEEP = 1'b0;
 
     // ELEMENTS
     // Each element runs once over the 16 words. March C- is M0 to M5, the checkerboard pair

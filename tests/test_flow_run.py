@@ -125,3 +125,9 @@ def test_sdc_takes_the_access_time_limit():
     values = re.findall(r"^set macro_access_max (\S+)", sdc, re.M)
     assert len(values) == 1
     assert float(values[0]) == rows[0]["max"]
+
+
+def test_sdc_leaves_sleep_untimed():
+    sdc = (ROOT / "flow" / "constraint.sdc").read_text()
+    lines = [line for line in sdc.splitlines() if "SLEEP" in line and not line.lstrip().startswith("#")]
+    assert lines == ["set_false_path -to [get_ports SLEEP]"]

@@ -55,7 +55,7 @@ def check_points(name, points):
 
 
 @pytest.mark.parametrize("name", ["pattern.sp", "critical.sp", "access.sp", "power.sp", "early_inputs.sp",
-                                  "standby_macro.sp"])
+                                  "sleep_current.sp", "sleep_function.sp"])
 def test_every_edge_of_a_deck_takes_the_rise_time(name):
     sources = pwl_points(BENCH.OUTPUTS[name]())
     assert any(source == "Vclk" for source, _ in sources)
@@ -78,3 +78,25 @@ def test_edges_past_1000_ns_keep_their_times():
 def test_a_collapsed_edge_is_found():
     with pytest.raises(AssertionError):
         check_points("collapsed", [(999.9, "0"), (1000.0, "1"), (1010.0, "1"), (1010.0, "0")])
+
+
+def test_sleep_falls_exactly_twake_before_the_first_permitted_edge_with_the_clock_low():
+    stimulus = BENCH.SleepStimulus()
+    first = stimulus.edge(BENCH.SLEEP_AWAKE_CYCLE)
+    assert first - stimulus.fall == pytest.approx(BENCH.WAKE_NS)
+    clock = stimulus.clock()
+    low = [(t0, t1) for (t0, v0), (t1, v1) in zip(clock, clock[1:]) if v0 == 0 and v1 == 0]
+    for instant in (stimulus.rise, stimulus.fall):
+        assert any(t0 < instant and instant + BENCH.EDGE_NS < t1 for t0, t1 in low)
+
+
+def test_sleep_deck_attempts_accesses_only_while_asleep_and_reads_back_every_word():
+    stimulus = BENCH.SleepStimulus()
+    asleep = [k for k, (operation, _, _) in enumerate(stimulus.cycles) if operation != "N" and stimulus.asleep(k)]
+    assert {stimulus.cycles[k][0] for k in asleep} == {"W", "R"}
+    assert all(stimulus.rise < stimulus.edge(k) < stimulus.fall for k in asleep)
+    first = stimulus.cycles[BENCH.SLEEP_AWAKE_CYCLE]
+    assert first[0] != "N"
+    written_before = {address for operation, address, _ in stimulus.cycles[:BENCH.SLEEP_RISE_CYCLE] if operation == "W"}
+    read_after = {address for operation, address, _ in stimulus.cycles[BENCH.SLEEP_AWAKE_CYCLE:] if operation == "R"}
+    assert written_before <= read_after

@@ -18,7 +18,7 @@ KNOWN = set().union(*(subcircuits(path.read_text()) for path in BLOCKS))
 def test_every_block_is_found():
     names = {path.stem for path in BLOCKS}
     expected = {"sram_cell", "sram_replica_cell", "sram_array", "wl_droop", "row_decoder", "precharge",
-                "write_driver", "sense_amp", "replica_timing", "control", "sram16x16"}
+                "write_driver", "sense_amp", "replica_timing", "control", "power_gate", "sram16x16"}
     assert expected <= names
 
 

@@ -8,7 +8,7 @@ module bist_tb;
     logic        clk = 1'b0;
     logic        rst_n;
     logic        start = 1'b0;
-    logic        cen, wen;
+    logic        cen, wen, sleep;
     logic [3:0]  a;
     logic [15:0] d, q;
     logic [1:0]  trim = 2'b10;
@@ -16,10 +16,11 @@ module bist_tb;
     logic        done, fail;
     logic [3:0]  fail_addr;
 
-    sram16x16 dut (.CLK(clk), .CEN(cen), .WEN(wen), .A(a), .D(d), .Q(q), .TRIM(trim), .VDD(vdd));
+    sram16x16 dut (.CLK(clk), .CEN(cen), .WEN(wen), .A(a), .D(d), .Q(q), .TRIM(trim), .SLEEP(sleep),
+                   .VDD(vdd));
 
     sram16x16_bist bist (.clk(clk), .rst_n(rst_n), .start(start), .done(done), .fail(fail),
-                         .fail_addr(fail_addr), .CEN(cen), .WEN(wen), .A(a), .D(d), .Q(q));
+                         .fail_addr(fail_addr), .CEN(cen), .WEN(wen), .A(a), .D(d), .SLEEP(sleep), .Q(q));
 
     always #10 clk = !clk;  // rising edges at 10, 30, 50 ns, falling edges at 20, 40, 60 ns
 

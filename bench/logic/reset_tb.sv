@@ -2,19 +2,19 @@
 `timescale 1ns / 1ps
 
 module reset_tb;
-    localparam int OUTPUT_BITS = 28;  // CEN, WEN, A[3:0], D[15:0], done, fail, fail_addr[3:0]
+    localparam int OUTPUT_BITS = 29;  // CEN, WEN, A[3:0], D[15:0], SLEEP, done, fail, fail_addr[3:0]
     localparam int IDLE_CYCLES = 24;  // falling edges after release with start low
 
     logic        clk = 1'b0;
     logic        rst_n;
     logic        start;
     logic [15:0] q;
-    logic        cen, wen, done, fail;
+    logic        cen, wen, sleep, done, fail;
     logic [3:0]  a, fail_addr;
     logic [15:0] d;
 
     sram16x16_bist bist (.clk(clk), .rst_n(rst_n), .start(start), .done(done), .fail(fail),
-                         .fail_addr(fail_addr), .CEN(cen), .WEN(wen), .A(a), .D(d), .Q(q));
+                         .fail_addr(fail_addr), .CEN(cen), .WEN(wen), .A(a), .D(d), .SLEEP(sleep), .Q(q));
 
     always #10 clk = !clk;  // rising edges at 10, 30, 50 ns, falling edges at 20, 40, 60 ns
 
@@ -30,7 +30,7 @@ module reset_tb;
     int                     flag_changes = 0;
     int                     unknown_bits;
 
-    assign outputs = {cen, wen, a, d, done, fail, fail_addr};
+    assign outputs = {cen, wen, a, d, sleep, done, fail, fail_addr};
     assign flags = {done, fail};
 
     task automatic sample();
@@ -83,7 +83,7 @@ module reset_tb;
             if (unknown[b])
                 unknown_bits++;
         if (unknown_bits != 0)
-            $display("reset_tb: unknown output bits %b (CEN, WEN, A, D, done, fail, fail_addr)", unknown);
+            $display("reset_tb: unknown output bits %b (CEN, WEN, A, D, SLEEP, done, fail, fail_addr)", unknown);
         $display("verdict: unknown_bits=%0d accesses=%0d flag_changes=%0d samples=%0d",
                  unknown_bits, accesses, flag_changes, samples);
         $finish;

@@ -1,0 +1,103 @@
+Sleep mode notes
+================
+
+Design
+------
+
+SLEEP high removes the droop stage's bias and the periphery's leakage while the cells and Q keep
+their values. The macro is split into two supply domains:
+
+============================ ======================================================================
+Domain                       Blocks
+============================ ======================================================================
+VDD, always on               array, precharge, sense amplifiers with their Q latches and buffers,
+                             the decoder's row gates and word-line drivers, droop stage,
+                             ``power_gate``
+VDDP, gated                  control, the decoder's address complements and predecoders, write
+                             drivers, replica timing
+============================ ======================================================================
+
+``power_gate`` holds the header, a 200/0.3 um PMOS from VDD to VDDP, and a 1.0/0.15 um NMOS that
+pulls VDDP to VSS in sleep, so the gated blocks never sit at mid-rail against the always-on gates
+that they feed. It also makes SLP, which rises with SLEEP and falls a wake delay after it, and it
+clamps PCHB, WREN and SAE low while SLP is high. Every PMOS that stays on VDD and is off in sleep
+is at least 0.18 um long: at ff, 1.95 V and 85 C an off PMOS of L = 0.15 um leaks 52 nA a micron,
+one of 0.18 um 1.4 nA and one of 0.3 um 0.3 pA.
+
+In sleep:
+
+- SLP stops the inner clock of ``control``, so an edge with CEN low does nothing, even in the few
+  nanoseconds before VDDP has emptied.
+- PCHB is held low, so the bitlines stay precharged, WREN low keeps the write drivers off, and SAE
+  low keeps the sense amplifiers and the Q latches as they are.
+- The predecoded lines and the dummy path's predecode output are clamped low. The row gates stay
+  on VDD, so each holds its driver's input at VDD and every word line is held low by its driver's
+  NMOS.
+- The droop stage's bias and triode units see their gates at VDD, its bias node is held at VSS,
+  so every sink is off, VWL is held at VSS and the mirror and follower gates are held at VDD. The
+  drivers' PMOS then have no voltage across them.
+- Every input pin meets only gates. The control's input latches take each pin through a buffer,
+  since a pin taken straight to a latch's pass gate fed VDDP in sleep through the pass device and
+  its drain junction.
+
+Wake-up
+-------
+
+VWL has only its capacitor until the droop stage's bias is up, and back-to-back reads would pull
+it down by 12 to 20 mV each. The stage therefore holds VWL at VDD through its bypass, the state of
+code 00 whose margins hold, until a bias-ready detector trips: two sink units on the bias node
+against one source unit, so the flag rises once the bias carries half its settled current. The
+detector sees the same bias at VSS after power-up, so the hold works there too.
+
+The sequence after SLEEP falls:
+
+#. The header opens and VDDP rises within 1.5 ns at ss_cold. The gated blocks settle with the clock
+   low, WLEN, RDEN and WREN low.
+#. SLP falls after the wake delay (16.5 ns at ss_cold, 3.5 ns at ff_hot). The clamps let go, the
+   bias units start, and the bypass charges VWL from VSS to VDD.
+#. The first access is permitted tWAKE = 45 ns after SLEEP falls. VWL is then within 1 mV of VDD
+   at every corner run (``wake_vwl``, ``first_droop_mv``).
+#. The bias comes up 0.35 us (ff_hot) to 1.5 us (ss_cold) after SLEEP falls. The bypass then lets go
+   and VWL settles from above onto the code-10 level while the reads go on.
+
+==================== ==========================================================================
+Rule                 Value
+==================== ==========================================================================
+SLEEP changes        only while CLK is low and CEN is high, at least 5 ns before the next
+                     rising edge of CLK, and is held for at least one cycle
+tWAKE                45 ns from SLEEP falling to the first rising edge with CEN low
+==================== ==========================================================================
+
+The ``wake_vwl`` deck starts from the sleep state (bias, VWL and VDDP at VSS) and runs 120
+back-to-back reads of word 15 from the first permitted edge, 2.4 us, so the reads run past the
+bypass's release at every corner. Its row takes the lowest VWL over all of them, not only the
+first 64, against VDD less the code-11 droop of a second droop stage in the same deck.
+
+Leakage tally
+-------------
+
+The tally counts every always-on device that has a voltage across it in sleep, at ff, 1.95 V and
+85 C, with the off current a micron from ``make leakage-char`` (``bench/device_leakage.sp``): PMOS
+of L = 0.15 um 52.5 nA, L = 0.18 um 1.39 nA, L = 0.3 um 0.28 pA, NMOS of L = 0.15 um 0.044 nA, and
+two off 0.84/0.15 um PMOS in series 1.03 nA.
+
+================================== ============================================== ===========
+Block                              Devices off with VDD across them               Tally (nA)
+================================== ============================================== ===========
+Sense amplifiers, 16               set and reset gates, two PMOS stacks of two    33
+                                   (2 x 1.03 nA each)
+                                   output latch, one 1.26/0.18 PMOS (1.75 nA)     28
+                                   Q buffer, 2.52/0.18 PMOS with Q low (3.5 nA)   56
+                                   NMOS of the tail, SAE complement and latch     3
+Array, dummy row, replica column   measured by the ``standby_current`` row        30
+Row gates and drivers, 20          NMOS stacks of the row gates, driver PMOS      1
+                                   with no voltage across
+Droop stage                        bypass 80/0.3, the decode and bypass logic,    0.2
+                                   NMOS switches
+``power_gate``                     header 200/0.3, its logic                      0.2
+Gated blocks                       through the off header only                    0.06
+Total                                                                             151
+================================== ============================================== ===========
+
+A Q buffer with Q high leaks through its NMOS only, so a macro holding Q = FFFF tallies about 56
+nA less. The sleep bench holds Q = 0000, the larger case.
