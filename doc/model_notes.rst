@@ -11,7 +11,7 @@ of range makes every word X.
 
 While SLEEP is high the model takes no access, so a rising edge with CEN low neither writes nor
 reads, the words are kept and Q holds its value. The first access is allowed ``TWAKE_NS`` after
-SLEEP falls. The parameter is the datasheet's tWAKE and is set to 40 ns until tWAKE is measured.
+SLEEP falls. The parameter is the datasheet's tWAKE, 45 ns.
 An access before then or with SLEEP unknown gives X on Q for a read, and in the addressed word for
 a write (in every word if the address is unknown too). SLEEP must change only while CLK is low and
 CEN is high. A change at any other time makes Q X, and also the word of a write in that cycle.

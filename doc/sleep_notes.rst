@@ -68,10 +68,21 @@ SLEEP changes        only while CLK is low and CEN is high, at least 5 ns before
 tWAKE                45 ns from SLEEP falling to the first rising edge with CEN low
 ==================== ==========================================================================
 
+At power-up the same hold applies. A one-off run of ``power_gate`` and ``wl_droop`` with VDD
+ramped from 0 in 1 us and SLEEP low (ngspice, ``uic``, ss_cold, fs_cold and ff_hot) kept VWL
+within 0.11 mV of VDD from the end of the ramp until the detector tripped, 1.2 to 2.4 us after
+the ramp began.
+
 The ``wake_vwl`` deck starts from the sleep state (bias, VWL and VDDP at VSS) and runs 120
 back-to-back reads of word 15 from the first permitted edge, 2.4 us, so the reads run past the
 bypass's release at every corner. Its row takes the lowest VWL over all of them, not only the
-first 64, against VDD less the code-11 droop of a second droop stage in the same deck.
+first 64, against VDD less the code-11 droop of a second droop stage in the same deck. Word line 15
+and DWL carry the drawn array's wiring as a ladder of 16 sections (24.04 and 27.93 fF, the figures
+of ``signoff extract`` of the array, 2.8 ohm a section) with 16 schematic cells each and DWL's two
+replica cells, which carry the drawn cell's junctions. The other word lines carry their wiring
+capacitance only, since their drivers stay off. The deck holds ``power_gate``, ``wl_droop`` and
+``row_decoder`` and no control, so WLEN and RDEN come from sources as a self-timed read at ss_cold
+holds them (WLEN from 0.9 to 3.0 ns after each edge).
 
 Leakage tally
 -------------

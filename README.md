@@ -7,9 +7,12 @@ cell is a plain 6T cell under logic rules. Its read stability at low supply come
 underdrive: every word-line driver takes its high level from a rail VWL that a droop stage holds
 below VDD, by an amount set by two static trim pins. The sense amplifiers are fired by a replica
 column on the far end of a dummy word line, so the sense timing follows both the assist and the
-word-line delay.
+word-line delay. A SLEEP pin keeps the words and Q while the periphery's supply is cut.
 
 ```
+  SLEEP -->+------------+  VDDP to control, predecoders, write drivers, replica timing
+           | power_gate |  SLP to the clamps, the droop stage and the clock
+           +------------+
             TRIM1 TRIM0
                  |
            +-----v-----+  VWL, decoupled to VDD
@@ -78,6 +81,18 @@ accesses and changes of `done` or `fail`. `flow/run.py` takes the collar through
 OpenROAD flow on sky130hd with the slow (ss, 1.4 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, a
 5% derate and the macro's setup, hold and 8 ns access time as its I/O constraints
 (`flow/constraint.sdc`).
+
+## Sleep mode
+
+With SLEEP high the control, the decoder's predecoders, the write drivers and the replica timing
+lose their supply VDDP behind a 200/0.3 um header in `netlist/power_gate.spice`, and VDDP is pulled
+to VSS. The array, the precharge, the sense amplifiers with their Q latches, the row gates and
+drivers and the droop stage stay on VDD, with every PMOS of them that is off in sleep at least
+0.18 um long. PCHB, WREN, SAE and the predecoded lines are clamped low, the droop stage's bias is
+off and VWL is held at VSS, and SLP stops the control's clock. After SLEEP falls the droop stage
+holds VWL at VDD through its bypass until a bias-ready detector trips, and the first access is
+permitted 45 ns (tWAKE) after the fall. `doc/sleep_notes.rst` has the wake-up sequence and the
+leakage tally.
 
 The datasheet is `doc/datasheet.rst`.
 
@@ -180,7 +195,7 @@ against its 70 mV limit and the write margin 196.9 mV against 100 mV (`doc/assis
 | `make model-sweep` | access time against supply from the model, over the supplies of its block runs, `build/model/access_supply.csv` |
 | `make datasheet-plots` | the datasheet's curves in `doc/`, with matplotlib in `build/plotvenv` |
 | `make timing-char` | setup and hold of every input class and the shortest clock-high phase of the macro at ss_cold and ff_hot (`doc/timing_notes.rst`) |
-| `make standby-char` | the whole macro's standby current at the five corners |
+| `make leakage-char` | off current a micron of the devices that stay on VDD in sleep, at the five corners |
 | `make pictures` | the pictures of the drawn array and one cell |
 
 ## Layout of the repository
