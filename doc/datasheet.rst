@@ -124,9 +124,9 @@ Timing
 ================= ===================================== ========== ========== ====================
 Symbol            Parameter                             ss_cold    ff_hot     Source
 ================= ===================================== ========== ========== ====================
-tSU               setup of CEN, WEN, A, D before CLK    -0.20 ns   -0.10 ns   timing notes
-tH                hold of CEN, WEN, A, D after CLK      0.45 ns    0.20 ns    timing notes
-tCKH (measured)   shortest CLK high phase that writes   1.25 ns    0.425 ns   timing notes
+tSU               setup of CEN, WEN, A, D before CLK    -0.05 ns   -0.05 ns   timing notes
+tH                hold of CEN, WEN, A, D after CLK      0.275 ns   0.15 ns    timing notes
+tCKH (measured)   shortest CLK high phase that writes   1.225 ns   0.425 ns   timing notes
 tCKH              CLK high phase, specified minimum     4 ns       4 ns       timing notes
 tACC              CLK to Q, far word and column         3.84 ns    1.30 ns    access row, model bench
 tCYC              cycle time as verified                20 ns      20 ns      pattern row

@@ -88,32 +88,29 @@ figures is missing from its log ``build/timing.log``.
 Results
 -------
 
-``make -o layout timing-char`` on 2026-12-26 (started 03:05 UTC), on the files of commit
-9d48ed9 before the commit (these decks, their generator, configuration and make target). ``-o layout`` kept make
-from drawing the array again, because other runs were reading ``build/layout/sram_array.gds``. The
-call ran three ngspice processes at a time on a machine shared with other jobs and took
-35 min 4 s of wall time and 102 CPU-min, 2.6 to 4.1 min a deck at one corner and 1.5 to 1.9 min
-for the high phase.
+``make timing-char`` on 2026-12-26 (started 09:01 UTC), on the files of commit eba8354, which put
+a buffer before every input latch for the sleep mode. The call ran three ngspice processes at a
+time, beside other runs of up to five more, and took 47 min 35 s of wall time.
 
 ================== ================ ================ ================ ================
 Deck               Setup ss_cold    Setup ff_hot     Hold ss_cold     Hold ff_hot
 ================== ================ ================ ================ ================
-setup_hold_cen_0   -0.200           -0.100           0.450            0.200
-setup_hold_cen_1   -0.425           -0.175           0.225            0.125
-setup_hold_wen_0   -0.200           -0.100           0.450            0.200
-setup_hold_wen_1   -0.425           -0.175           0.225            0.125
-setup_hold_a0_0    -0.200           -0.100           0.450            0.200
-setup_hold_a0_1    -0.425           -0.175           0.225            0.125
-setup_hold_a1_0    -0.200           -0.100           0.450            0.200
-setup_hold_a1_1    -0.425           -0.175           0.225            0.125
-setup_hold_a2_0    -0.200           -0.100           0.450            0.200
-setup_hold_a2_1    -0.425           -0.175           0.225            0.125
-setup_hold_a3_0    -0.200           -0.100           0.450            0.200
-setup_hold_a3_1    -0.425           -0.175           0.225            0.125
-setup_hold_d0_0    -0.200           -0.100           0.450            0.200
-setup_hold_d0_1    -0.425           -0.175           0.225            0.125
-setup_hold_d15_0   -0.200           -0.100           0.450            0.200
-setup_hold_d15_1   -0.425           -0.175           0.225            0.125
+setup_hold_cen_0   -0.050           -0.050           0.275            0.150
+setup_hold_cen_1   -0.250           -0.125           0.075            0.075
+setup_hold_wen_0   -0.050           -0.050           0.275            0.150
+setup_hold_wen_1   -0.250           -0.125           0.075            0.075
+setup_hold_a0_0    -0.050           -0.050           0.275            0.150
+setup_hold_a0_1    -0.250           -0.125           0.075            0.075
+setup_hold_a1_0    -0.050           -0.050           0.275            0.150
+setup_hold_a1_1    -0.250           -0.125           0.075            0.075
+setup_hold_a2_0    -0.050           -0.050           0.275            0.150
+setup_hold_a2_1    -0.250           -0.125           0.075            0.075
+setup_hold_a3_0    -0.050           -0.050           0.275            0.150
+setup_hold_a3_1    -0.250           -0.125           0.075            0.075
+setup_hold_d0_0    -0.050           -0.050           0.275            0.150
+setup_hold_d0_1    -0.250           -0.125           0.075            0.075
+setup_hold_d15_0   -0.050           -0.050           0.275            0.150
+setup_hold_d15_1   -0.250           -0.125           0.075            0.075
 ================== ================ ================ ================ ================
 
 All figures are in ns. The worst of each class is the larger figure over its decks:
@@ -121,13 +118,17 @@ All figures are in ns. The worst of each class is the larger figure over its dec
 ======= ================ ================ ================ ================
 Class   Setup ss_cold    Setup ff_hot     Hold ss_cold     Hold ff_hot
 ======= ================ ================ ================ ================
-CEN     -0.20            -0.10            0.45             0.20
-WEN     -0.20            -0.10            0.45             0.20
-A       -0.20            -0.10            0.45             0.20
-D       -0.20            -0.10            0.45             0.20
+CEN     -0.05            -0.05            0.275            0.15
+WEN     -0.05            -0.05            0.275            0.15
+A       -0.05            -0.05            0.275            0.15
+D       -0.05            -0.05            0.275            0.15
 ======= ================ ================ ================ ================
 
-The shortest clock-high phase that writes word 15 is 1.25 ns at ss_cold and 0.425 ns at ff_hot.
+The shortest clock-high phase that writes word 15 is 1.225 ns at ss_cold and 0.425 ns at ff_hot.
+
+Against the run before the input buffers (commit 9d48ed9, setup -0.20 and -0.10 ns, hold 0.45 and
+0.20 ns), the setup time grew and the hold time fell by 0.15 ns at ss_cold and by 0.05 ns at
+ff_hot, the buffers' delay.
 
 Every bracket end behaved as expected at both corners, with the lower end failing and the upper
 end passing. In every class the worst setup comes from the falling input and the worst hold from
@@ -138,10 +139,10 @@ decoder, the access gate or the write path behind it, as what sets the figures. 
 ======== ======== =====================================================================
 Corner   Figure   Trials in order
 ======== ======== =====================================================================
-ss_cold  setup    -0.8 0, 0.8 1, 0 1, -0.4 0, -0.2 1, -0.3 0, -0.25 0, -0.225 0
-ss_cold  hold     -0.4 0, 1.2 1, 0.4 0, 0.8 1, 0.6 1, 0.5 1, 0.45 1, 0.425 0
-ff_hot   setup    -0.8 0, 0.8 1, 0 1, -0.4 0, -0.2 0, -0.1 1, -0.15 0, -0.125 0
-ff_hot   hold     -0.4 0, 1.2 1, 0.4 1, 0 0, 0.2 1, 0.1 0, 0.15 0, 0.175 0
+ss_cold  setup    -0.8 0, 0.8 1, 0 1, -0.4 0, -0.2 0, -0.1 0, -0.05 1, -0.075 0
+ss_cold  hold     -0.4 0, 1.2 1, 0.4 1, 0 0, 0.2 0, 0.3 1, 0.25 0, 0.275 1
+ff_hot   setup    -0.8 0, 0.8 1, 0 1, -0.4 0, -0.2 0, -0.1 0, -0.05 1, -0.075 0
+ff_hot   hold     -0.4 0, 1.2 1, 0.4 1, 0 0, 0.2 1, 0.1 0, 0.15 1, 0.125 0
 ======== ======== =====================================================================
 
 The pins lag their sources by less than 1 ps, so the printed figures equal the source settings to
@@ -151,12 +152,12 @@ pass flag.
 Observations
 ------------
 
-- The latch's pass gate lets a rising input through 0.225 ns later than a falling one at ss_cold,
+- The latch's pass gate lets a rising input through 0.2 ns later than a falling one at ss_cold,
   and 0.075 ns later at ff_hot, in setup and in hold alike. This fits the latch as drawn, where the
   NMOS of the pass gate (gate lopen) turns off one inverter delay before the PMOS (gate lopenb),
   which passes a rising input well. The datasheet takes the figures of the slower edge.
 - The hold time is the latch's own, measured from the rising edge. The host's registers move the
-  inputs 1 ns after the rising edge in the other decks, which leaves 0.55 ns at ss_cold.
+  inputs 1 ns after the rising edge in the other decks, which leaves 0.725 ns at ss_cold.
 - At the shortest high phase the write driver is off before the word line is up. A probe run of the
   earlier single bench at ss_cold, with settled setup and hold and a 1.25 ns high phase, gave these
   50% points after the rising edge: CLK falls at 1.25 ns, WREN is high from 1.49 to 1.96 ns,
