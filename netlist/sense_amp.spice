@@ -25,12 +25,12 @@ XMP9 x2 s VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2
 * 0.68 times the current at ss and -20 C.
 XMN9 qi reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ output latch of two NOR gates, minimum: it drives only the buffer
 XMN10 qi qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ as XMN9
-XMP10 qi reset x3 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1  $ series pair; 0.18 um long, so it leaks little in sleep, and wider for the same drive
-XMP11 x3 qn VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1  $ as XMP10
+XMP10 x3 reset VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1  $ series pair; 0.18 um long, so it leaks little in sleep, and wider for the same drive. On VDD, so x3 sits at VDD while the latch holds
+XMP11 qi qn x3 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1  $ as XMP10; nearest the output, since qn comes last
 XMN11 qn set VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ as XMN9
 XMN12 qn qi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ as XMN9
-XMP12 qn set x4 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1  $ as XMP10
-XMP13 x4 qi VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1  $ as XMP10
+XMP12 x4 set VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1  $ as XMP10
+XMP13 qn qi x4 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1  $ as XMP11
 * OUTPUT BUFFER
 XMN13 Q qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ 10 fF pin load in 0.3 ns at ss, -20 C
 XMP14 Q qn VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 as=0.7308 ad=0.7308 ps=5.62 pd=5.62  $ 0.18 um long like the latch, and wider for the same drive
