@@ -15,14 +15,13 @@ sits on VSS:
   current ratio, so it rises with temperature and follows process with a gain of about 0.3.
 - The triode units carry the replica current plus one unit on TRIM0 and two on TRIM1. Code 01,
   10 and 11 give about 0.18, 0.29 and 0.42 of the overdrive.
-- Code 00 turns on an 80/0.3 um bypass PMOS from VDD to VWL.
+- Code 00 turns on a 20 um bypass PMOS from VDD to VWL.
 
 A replica PMOS diode (2/0.5 um) turns the reference into a gate voltage, and two followers of
 26/0.5 um, 26 times its width together, copy it onto VWL. The followers' drains meet 16 sink units and a mirror diode, and eight mirror units
 hand the diode's current to VWL. A dip of VWL turns the followers down and the pass devices up.
-The bias is a PMOS with its gate on VSS while awake, so the stage has no start-up state to escape.
-In sleep those gates go to VDD, the bias node and VWL are held at VSS, and the bypass holds VWL at
-VDD after wake-up until a bias-ready detector trips (``doc/sleep_notes.rst``).
+The bias is a PMOS with its gate on VSS, so the stage has no start-up state to escape. The stage
+stays biased in sleep for now (``doc/sleep_notes.rst``).
 
 The decoupling is nine PMOS devices of 20/8 um between VWL and VDD. Their gates are on VDD and
 their wells, sources and drains on VWL, so the droop biases the n-well into accumulation. We
@@ -42,7 +41,7 @@ Pin   Direction Function
 VDD   supply    supply and reference of the droop
 TRIM1 input     droop code, static
 TRIM0 input     droop code, static
-SLP   input     sleep, from ``power_gate``: the stage draws nothing and VWL is held at VSS
+SLP   input     sleep, from ``power_gate``; no load yet, the stage stays biased in sleep
 VWL   output    word-line driver supply, VDD less the droop
 VSS   supply    ground
 ===== ========= ==============================================

@@ -8,7 +8,7 @@ cells are drawn under logic rules. Read stability at low supply comes from word-
 every word-line driver takes its high level from a rail VWL that a droop stage holds below VDD,
 by an amount set by two static trim pins. The sense amplifiers are fired by a replica column on
 the far end of a dummy word line, so the sense timing follows both the assist and the word-line
-delay. A sleep mode keeps the stored words and Q at a fraction of a microampere.
+delay. A sleep mode keeps the stored words and Q with the periphery's supply cut.
 
 Block diagram
 -------------
@@ -86,14 +86,12 @@ word line on for the whole high phase, so the high phase must be long enough to 
 Sleep
 ~~~~~
 
-With SLEEP high no clock edge starts an access, the stored words and Q are kept, and the macro
-draws the leakage of its array, sense amplifiers and Q latches only. The control, the predecoders,
-the write drivers and the replica timing lose their supply behind a header, the droop stage's bias
-is off and VWL is held at VSS, and every word line is held low. SLEEP may change only while CLK is
-low and CEN is high, at least 5 ns before the next rising edge, and is held for at least one cycle.
-The first access may come tWAKE after SLEEP falls. VWL is then held at VDD, the state of code 00,
-until the droop stage's bias is up, 0.35 to 1.5 us later, and it then settles onto the code-10
-level. Accesses run normally through that time (``doc/sleep_notes.rst``).
+With SLEEP high no clock edge starts an access and the stored words and Q are kept. The control,
+the predecoders, the write drivers and the replica timing lose their supply behind a header, and
+every word line is held low. The droop stage stays biased, so VWL keeps its level and the macro
+still draws the droop stage's bias in sleep (see Supply current). SLEEP may change only while CLK
+is low and CEN is high, at least 5 ns before the next rising edge, and is held for at least one
+cycle. The first access may come tWAKE after SLEEP falls (``doc/sleep_notes.rst``).
 
 ::
 
@@ -128,7 +126,7 @@ tSU               setup of CEN, WEN, A, D before CLK    -0.05 ns   -0.05 ns   ti
 tH                hold of CEN, WEN, A, D after CLK      0.275 ns   0.15 ns    timing notes
 tCKH (measured)   shortest CLK high phase that writes   1.225 ns   0.425 ns   timing notes
 tCKH              CLK high phase, specified minimum     4 ns       4 ns       timing notes
-tACC              CLK to Q, far word and column         3.84 ns    1.30 ns    access row, model bench
+tACC              CLK to Q, far word and column         4.03 ns    1.34 ns    access row, model bench
 tCYC              cycle time as verified                20 ns      20 ns      pattern row
 tSLS              SLEEP change before a rising edge     5 ns       5 ns       sleep_function row
 tWAKE             SLEEP falling to the first access     45 ns      45 ns      sleep_function and
@@ -149,25 +147,30 @@ Supply current
 --------------
 
 In standby the clock is stopped low and CEN is high. The whole macro then draws the droop stage's
-bias, which holds VWL at its level, and the leakage of the periphery and the array. The array and
+bias, which holds VWL at its level, and the leakage of the periphery and the array. In sleep the
+periphery's supply is cut, and the droop stage's bias is nearly all that is left. The array and
 its precharge alone draw far less (the ``standby_current`` row, 0.03 uA at ff_hot).
 
-========= ============ ============= ==================
-Corner    Whole macro  Droop stage   Array and
-          (uA)         (uA)          periphery (uA)
-========= ============ ============= ==================
-tt        14.06        14.03         0.03
-ss_cold   3.33         3.32          0.003
-ff_hot    26.00        20.77         5.23
-sf_hot    4.23         4.15          0.08
-fs_cold   4.58         4.57          0.005
-========= ============ ============= ==================
+========= ============ ============= ============ ===============
+Corner    Standby,     Droop stage   Sleep,       Sleep, outside
+          whole macro  (uA)          whole macro  the droop stage
+          (uA)                       (uA)         (uA)
+========= ============ ============= ============ ===============
+tt        14.06        14.03         14.03        0.005
+ss_cold   3.33         3.32          3.33         0.003
+ff_hot    26.16        20.77         20.89        0.12
+sf_hot    4.24         4.15          4.17         0.02
+fs_cold   4.58         4.57          4.58         0.003
+========= ============ ============= ============ ===============
 
-These come from ``make standby-char`` (``bench/standby_macro.sp``, a settled transient of the
-whole macro with every cell and output latch set, averaged over 200 to 600 ns) on commit
-9d48ed9 (run from its files before the commit), 2026-12-26. At ff_hot 5.2 uA flows outside the droop stage, against 0.03 uA
-in the array (``standby_current``), so nearly all of it is leakage of the periphery. The active power at 1.8 V, tt, 25 C and one access per 50 ns is
-the ``active_power`` row below.
+These come from the ``sleep_current`` bench (``bench/sleep_current.sp``, a settled transient of
+the whole macro with every cell and output latch set, standby averaged over 400 to 600 ns and sleep
+over 2.6 to 3.6 us) in the CI run on a clean clone of commit 9e3d4b0, 2026-12-26. The sleep figure
+includes the current into every input pin. The droop stage is metered in standby, and the last
+column takes that figure from the sleep figure, since the stage draws the same in sleep. The
+``sleep_current`` row's 3 uA is met only once the droop stage has sleep switches
+(``doc/sleep_notes.rst``). The active power at 1.8 V, tt, 25 C and one access per 50 ns is the
+``active_power`` row below.
 
 Views
 -----
@@ -191,21 +194,25 @@ Known limitations
   has no layout of its own, so no area, LEF or Liberty is given yet.
 - The cycle time is verified only at 20 ns, with a 10 ns clock-high phase.
 - Q is characterised into 10 fF, with inputs driven through 200 ohm with 0.2 ns edges.
-- The standby current at ff_hot is dominated by the droop stage's bias and by PMOS leakage in the
-  periphery. There is no sleep mode yet.
+- In sleep the droop stage keeps its bias, which is nearly all of the sleep current (20.9 uA at
+  ff_hot), so the sleep current's limit of 3 uA is not met (``signoff/pending``,
+  ``doc/sleep_notes.rst``).
 - Items open in ``signoff/pending``: nothing compares the drawn array with the kit's cells by
   signoff's own check, the extracted array carries the same wiring capacitance at every corner,
-  the stock flow times both Liberty corners with one set of parasitics, and a cell that no deck
-  writes or sets can start near mid-rail in an operating point.
+  the stock flow times both Liberty corners with one set of parasitics, a cell that no deck
+  writes or sets can start near mid-rail in an operating point, the sleep current row is unmet,
+  and the planted fault of the sleep path is not yet in.
 
 Specification
 -------------
 
 Every row of the specification and every row of our own, from the CI run on a clean clone of
-commit 6bf948a (2026-12-26, ``.ci/run``, SIGNOFF PASS). Where gives the corner of the worst figure
-(the first of the row's corners where figures tie, and tt for the logic and flow rows, which no
-transistor corner bears on), and "3sigma of 50 samples" is mean minus 3 sigma over fixed-seed
-mismatch samples. The read SNM row at 1.3 V is a stretch row and gates nothing.
+commit 9e3d4b0 (2026-12-26, ``.ci/run``, SIGNOFF OPEN for the macro with only ``sleep_current``
+open, SIGNOFF PASS for the array). Where gives the corner of the worst figure (the first of the
+row's corners where figures tie, and tt for the logic and flow rows, which no transistor corner
+bears on), and "3sigma of 50 samples" is mean minus 3 sigma over fixed-seed mismatch samples. The
+read SNM row at 1.3 V is a stretch row and gates nothing. The sleep current row is unmet and stands
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +255,7 @@ mismatch samples. The read SNM row at 1.3 V is a stretch row and gates nothing.
      - transistors, extracted array
    * - Clock edge to latched data at 1.4 V, slow, -20 C, extracted array
      - at most 8 ns
-     - 3.839 ns
+     - 4.033 ns
      - ss_cold
      - transistors, extracted array
    * - Array standby current at 1.95 V, fast, 85 C, word lines low
@@ -258,12 +265,12 @@ mismatch samples. The read SNM row at 1.3 V is a stretch row and gates nothing.
      - transistors, extracted array
    * - Active power of all blocks with the droop stage, 1.8 V, typical, 25 C, one access per 50 ns
      - at most 200 uW
-     - 148.01 uW
+     - 152.78 uW
      - tt
      - transistors, extracted array
    * - Real-number model against transistors, access time error
      - at most 15 %
-     - 6.543 %
+     - 5.988 %
      - ff_hot
      - model against transistors (extracted array)
    * - Self-checking bench of the logic around the macro model, failed checks
@@ -278,12 +285,12 @@ mismatch samples. The read SNM row at 1.3 V is a stretch row and gates nothing.
      - collar (Icarus or routed)
    * - Worst setup or hold slack of the routed logic at the slow Liberty corner, 5% derate
      - at least 0 ns
-     - 0.881 ns
+     - 0.867 ns
      - tt
      - collar (Icarus or routed)
    * - Worst setup or hold slack of the routed logic at the fast Liberty corner, 5% derate
      - at least 0 ns
-     - 0.198 ns
+     - 0.195 ns
      - tt
      - collar (Icarus or routed)
    * - Violations left by the detailed router of the logic
@@ -328,29 +335,44 @@ mismatch samples. The read SNM row at 1.3 V is a stretch row and gates nothing.
      - transistors, extracted array
    * - Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma
      - at least 0 mV
-     - 1249.9 mV
+     - 1269.9 mV
      - ss_cold, 3sigma of 50 samples
      - transistors, schematic
    * - Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma
      - at least 0 mV
-     - 898.54 mV
+     - 913.16 mV
      - fs_cold, 3sigma of 50 samples
      - transistors, schematic
    * - Model stage: clock edge to the far end of word line 15 at half swing, 1.4 V, slow, -20 C
      - at most 2.3 ns
-     - 1.9501 ns
+     - 1.981 ns
      - ss_cold
      - model, from schematic blocks
    * - Model stage: far word line to SAE at half swing, 1.4 V, slow, -20 C
      - at most 1 ns
-     - 0.9215 ns
+     - 0.9348 ns
      - ss_cold
      - model, from schematic blocks
    * - Model stage: SAE to Q at half swing, slower data value, 1.4 V, slow, -20 C
      - at most 1.2 ns
-     - 0.8952 ns
+     - 1.002 ns
      - ss_cold
      - model, from schematic blocks
+   * - Whole macro's supply current with SLEEP high and the clock stopped low, settled transient (unmet)
+     - at most 3 uA
+     - 20.892 uA
+     - ff_hot
+     - transistors, extracted array
+   * - Words kept through sleep, a write and a read in sleep ignored, accesses from the first permitted edge, bits correct
+     - at least 80 bits
+     - 80 bits
+     - tt
+     - transistors, extracted array
+   * - Lowest VWL less VDD less the code-11 droop, back-to-back reads from the first permitted edge after SLEEP falls
+     - at least 0 mV
+     - 13.76 mV
+     - ss_cold
+     - transistors, schematic
    * - Bitline differential of the far cell 0.3 ns after word line 15 reaches half its level
      - at least 60 mV
      - 554.56 mV
@@ -379,7 +401,7 @@ droop that followed the PMOS threshold would starve the write. At code 10 it run
 
 The access time against supply comes from the real-number model (``doc/model_notes.rst``), over
 the supplies of each corner's block runs. Its slowest point is 3.77 ns at ss, -20 C and 1.4 V,
-against the 3.84 ns of the transistors there and the 8 ns limit.
+against the 3.84 ns that the transistors gave there at that commit and the 8 ns limit.
 
 .. image:: access_supply.png
 

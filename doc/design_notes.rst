@@ -340,7 +340,8 @@ Floating mirror node in sleep
 ``wl_droop`` alone in sleep at ff_hot, from an operating point, drew 0.67 uA. With the sinks off
 the mirror node floated to 1.26 V, which turned on the eight pass devices (76 nA each) and the
 mirror diode, all into VWL held at VSS. Fix: two 0.42/0.3 um PMOS hold the mirror node and the
-followers' gate at VDD in sleep. The stage then drew 0.1 nA.
+followers' gate at VDD in sleep. The stage then drew 0.1 nA. These PMOS, the VWL clamp and the rest
+of the stage's sleep switches are out again for now (the last entry).
 
 A write in sleep reached the cells at ss_cold
 ---------------------------------------------
@@ -365,8 +366,27 @@ the two windows then agreed within 0.7%.
 Bias start-up longer than 64 reads
 ----------------------------------
 
-``wake_vwl`` first ran 64 reads from the first permitted edge. At ss_cold the bias-ready flag
+With the first cut of the droop stage's sleep switches, ``wake_vwl`` first ran 64 reads from the
+first permitted edge. At ss_cold the bias-ready flag
 came 1.52 us after SLEEP fell, after the last read, so the reads never saw the bypass let go, when
 VWL settles onto the droop stage's loop. Fix: 120 reads over 2.4 us, and the row takes the lowest
 VWL over all of them. The lowest point then came after the release, 20.6 mV above VDD less the
 code-11 droop at ss_cold and 28.6 mV at fs_cold.
+
+Write-margin sweeps stalled with the droop stage's sleep switches
+-----------------------------------------------------------------
+
+The clean-clone CI run of 07047a2 voided 7 of the 500 ``write_margin`` runs and 4 of the 200
+``write_margin_dip`` runs: the cell's start state was wrong at the first point of a sweep. In each
+such run Newton failed at every one of the 283 sweep points, each point restarted from dynamic gmin
+stepping, and the cell came out on either side, so even runs whose first point was right held
+curves that flipped back and forth. The stall came with the droop stage's sleep switches and
+bias-ready logic: the stage as it stood before them stalled in none of 200 runs at sf_hot and tt.
+Nodesets on the stage's logic nodes, stack orders that keep every series node at VDD, leaving out
+the clamps of the bias node, VWL and the mirror node, a gmin of 1e-11 or 1e-10 S, more iterations
+(``itl2=500``), KLU and a retry of each sweep at a larger gmin each moved which mismatch draws
+stalled, but no set of 700 runs came out clean. Leaving out single devices made a given draw
+converge and moved the stall to other draws, so no one device was found to cause it. Fix for now:
+the stage is back as it was before the sleep mode, with an SLP port and no load on it, so it stays
+biased in sleep. ``sleep_current`` and the sleep path's planted fault stand in ``signoff/pending``
+(``doc/sleep_notes.rst``).

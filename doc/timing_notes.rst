@@ -177,12 +177,12 @@ about 2 ns and the cell is written from a driven bitline rather than from a floa
 SAE fires late
 --------------
 
-On the extracted array at ss_cold, word line 15 reaches half its level about 1.96 ns after the
-clock edge and SAE rises about 2.95 ns after it, when the low bitline is within 10 mV of ground, so
-the differential at SAE is the whole swing. The nominal differential passes 100 mV about 0.83 ns
-earlier, so an SAE fired there would save about 0.8 ns of the 3.84 ns access time
-(``doc/sense_notes.rst``). The access time holds its limit by 4.2 ns, so the timing stays as it
-is.
+On the extracted array at ss_cold, word line 15 reaches half its level about 2.0 ns after the
+clock edge and SAE rises about 3.0 ns after it, when the low bitline is within 10 mV of ground, so
+the differential at SAE is the whole swing. The nominal differential passed 100 mV about 0.83 ns
+earlier in the run of commit 9d48ed9 (``doc/sense_notes.rst``), so an SAE fired there would save
+about 0.8 ns of the 4.03 ns access time (the ``access_time`` row in the CI run of 9e3d4b0). The
+access time holds its limit by 4.0 ns, so the timing stays as it is.
 
 Inputs soon after the falling edge
 ----------------------------------

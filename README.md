@@ -87,23 +87,23 @@ OpenROAD flow on sky130hd with the slow (ss, 1.4 V, -40 C) and fast (ff, 1.95 V,
 With SLEEP high the control, the decoder's predecoders, the write drivers and the replica timing
 lose their supply VDDP behind a 200/0.3 um header in `netlist/power_gate.spice`, and VDDP is pulled
 to VSS. The array, the precharge, the sense amplifiers with their Q latches, the row gates and
-drivers and the droop stage stay on VDD, with every PMOS of them that is off in sleep at least
-0.18 um long. PCHB, WREN, SAE and the predecoded lines are clamped low, the droop stage's bias is
-off and VWL is held at VSS, and SLP stops the control's clock. After SLEEP falls the droop stage
-holds VWL at VDD through its bypass until a bias-ready detector trips, and the first access is
-permitted 45 ns (tWAKE) after the fall. `doc/sleep_notes.rst` has the wake-up sequence and the
-leakage tally.
+drivers and the droop stage stay on VDD. PCHB, WREN, SAE and the predecoded lines are clamped low,
+and SLP stops the control's clock. The first access is permitted 45 ns (tWAKE) after SLEEP falls.
+The droop stage still draws its bias in sleep, so `sleep_current` is not met and stands in
+`signoff/pending`: its sleep switches made the write-margin sweeps stall (`doc/sleep_notes.rst`,
+`doc/design_notes.rst`).
 
 The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-`spec/table.md` of both configurations from the CI run on a clean clone of commit 6bf948a,
+`spec/table.md` of both configurations from the CI run on a clean clone of commit 9e3d4b0,
 2026-12-26: `.ci/run` with an empty HOME and a copy of `../shared` beside the clone, 8 cores,
-15 min 15 s of wall time. It ended SIGNOFF PASS for both `sram16x16` and `sram_array`, with the
-three planted faults of the macro and the layout fault of the array each caught. The same
-clean-clone run of 8b5c548, which adds the pending list printed after the logs and these tables,
-gave the same tables in 17 min 12 s.
+20 min 51 s of wall time and 146 CPU-min (140 min user, 6 min system). It ended SIGNOFF OPEN for
+`sram16x16`, with every row met but `sleep_current`, which stands in `signoff/pending` (the droop
+stage keeps its bias in sleep), and with the three planted faults of the macro caught, and SIGNOFF
+PASS for `sram_array`, with its layout fault caught. The commits after 9e3d4b0 change documents
+only.
 
 The rows of the macro come from transistors, except the model's and the logic's. In the Array
 column, "extracted" marks rows whose benches hold the array as extracted from its layout (wiring
@@ -115,7 +115,8 @@ model in Icarus, and the flow rows judge the routed collar, which holds no macro
 column says "on the schematic" wherever any block of a bench is schematic. Rows with "3sigma of 50
 samples" are mean minus 3 sigma over signoff's fixed-seed mismatch samples, and "temp=" gives the
 temperature where a row runs its corners at both ends of the range. The two sense rows are
-`sense_ss_cold` and `sense_fs_cold`, and the last row is the array's own.
+`sense_ss_cold` and `sense_fs_cold`, the three rows before the last are the sleep mode's, and the
+last row is the array's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Array |
 |---|---|---|---|---|---|---|---|---|
@@ -125,14 +126,14 @@ temperature where a row runs its corners at both ends of the range. The two sens
 | Checkerboard and inverse over all 16 words, bits read back correctly, typical corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | extracted |
 | Checkerboard and inverse over all 16 words, bits read back correctly, every corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | extracted |
 | Critical row and column, extracted, write and read both data values (16 bits x 2) | at least 32 | 32 | bits | tt | 32 | 32 | met on the schematic | extracted |
-| Clock edge to latched data at 1.4 V, slow, -20 C, extracted array | at most 8 | 3.839 | ns | ss_cold | 3.839 | 3.839 | met on the schematic | extracted |
+| Clock edge to latched data at 1.4 V, slow, -20 C, extracted array | at most 8 | 4.033 | ns | ss_cold | 4.033 | 4.033 | met on the schematic | extracted |
 | Array standby current at 1.95 V, fast, 85 C, word lines low | at most 8 | 0.029894 | uA | ff_hot | 0.029894 | 0.029894 | met on the schematic | extracted |
-| Active power of all blocks with the droop stage, 1.8 V, typical, 25 C, one access per 50 ns | at most 200 | 148.01 | uW | tt | 148.01 | 148.01 | met on the schematic | extracted |
-| Real-number model against transistors, access time error | at most 15 | 6.543 | % | ff_hot | 2.687 | 6.543 | met on the schematic | extracted in the reference |
+| Active power of all blocks with the droop stage, 1.8 V, typical, 25 C, one access per 50 ns | at most 200 | 152.78 | uW | tt | 152.78 | 152.78 | met on the schematic | extracted |
+| Real-number model against transistors, access time error | at most 15 | 5.988 | % | ff_hot | 2.294 | 5.988 | met on the schematic | extracted in the reference |
 | Self-checking bench of the logic around the macro model, failed checks | at most 0 | 0 | count | tt | 0 | 0 | met | model |
 | Logic outputs unknown after reset, in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met | no macro |
-| Worst setup or hold slack of the routed logic at the slow Liberty corner, 5% derate | at least 0 | 0.881 | ns | tt | 0.881 | 0.881 | met | no macro |
-| Worst setup or hold slack of the routed logic at the fast Liberty corner, 5% derate | at least 0 | 0.198 | ns | tt | 0.198 | 0.198 | met | no macro |
+| Worst setup or hold slack of the routed logic at the slow Liberty corner, 5% derate | at least 0 | 0.867 | ns | tt | 0.867 | 0.867 | met | no macro |
+| Worst setup or hold slack of the routed logic at the fast Liberty corner, 5% derate | at least 0 | 0.195 | ns | tt | 0.195 | 0.195 | met | no macro |
 | Violations left by the detailed router of the logic | at most 0 | 0 | count | tt | 0 | 0 | met | no macro |
 | Droop at the chosen code at 85 C less its droop at -20 C, at each corner's process and supply | at least 0 | 41.534 | mV | ss_cold | 41.534 | 57.707 | met on the schematic | not in the bench |
 | Sign changes of VWL about its settled level after a 10 uA load step, one overshoot allowed | at most 1 | 1 | count | tt | 1 | 1 | met on the schematic | not in the bench |
@@ -141,11 +142,14 @@ temperature where a row runs its corners at both ends of the range. The two sens
 | Lowest VDD - VWL while the host supply falls 0.4 V in 10 ns with reads running | at least 0 | 83.303 | mV | ss_cold temp=85 | 83.303 | 95.492 | met on the schematic | not in the bench |
 | Reads that fail (differential under 100 mV or a flipped cell) during the host supply sag | at most 0 | 0 | count | sf_hot temp=-20 | 0 | 0 | met on the schematic | not in the bench |
 | A, D and WEN moving 0.3 ns after the falling edge of a write, bits of three words read back correctly | at least 48 | 48 | bits | tt | 48 | 48 | met on the schematic | extracted |
-| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1249.9 | mV | ss_cold, 3sigma of 50 samples | 1249.9 | 1407.8 | met on the schematic | not in the bench |
-| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 898.54 | mV | fs_cold, 3sigma of 50 samples | 898.54 | 1142.8 | met on the schematic | not in the bench |
-| Model stage: clock edge to the far end of word line 15 at half swing, 1.4 V, slow, -20 C | at most 2.3 | 1.9501 | ns | ss_cold | 1.9501 | 1.9501 | met on the schematic | not in the bench |
-| Model stage: far word line to SAE at half swing, 1.4 V, slow, -20 C | at most 1 | 0.9215 | ns | ss_cold | 0.9215 | 0.9215 | met on the schematic | not in the bench |
-| Model stage: SAE to Q at half swing, slower data value, 1.4 V, slow, -20 C | at most 1.2 | 0.8952 | ns | ss_cold | 0.8952 | 0.8952 | met on the schematic | not in the bench |
+| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1269.9 | mV | ss_cold, 3sigma of 50 samples | 1269.9 | 1421.7 | met on the schematic | not in the bench |
+| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 913.16 | mV | fs_cold, 3sigma of 50 samples | 913.16 | 1169.8 | met on the schematic | not in the bench |
+| Model stage: clock edge to the far end of word line 15 at half swing, 1.4 V, slow, -20 C | at most 2.3 | 1.981 | ns | ss_cold | 1.981 | 1.981 | met on the schematic | not in the bench |
+| Model stage: far word line to SAE at half swing, 1.4 V, slow, -20 C | at most 1 | 0.9348 | ns | ss_cold | 0.9348 | 0.9348 | met on the schematic | not in the bench |
+| Model stage: SAE to Q at half swing, slower data value, 1.4 V, slow, -20 C | at most 1.2 | 1.002 | ns | ss_cold | 1.002 | 1.002 | met on the schematic | not in the bench |
+| Whole macro's supply current with SLEEP high and the clock stopped low, settled transient | at most 3 | 20.892 | uA | ff_hot | 3.3263 | 20.892 | missed on the schematic | extracted |
+| Words kept through sleep, a write and a read in sleep ignored, accesses from the first permitted edge, bits correct | at least 80 | 80 | bits | tt | 80 | 80 | met on the schematic | extracted |
+| Lowest VWL less VDD less the code-11 droop, back-to-back reads from the first permitted edge after SLEEP falls | at least 0 | 13.76 | mV | ss_cold | 13.76 | 109.5 | met on the schematic | not in the bench |
 | Bitline differential of the far cell 0.3 ns after word line 15 reaches half its level | at least 60 | 554.56 | mV | ss_cold | 554.56 | 1920.5 | met | extracted |
 
 ## Running it
@@ -162,8 +166,8 @@ model, logic and flow benches, the mismatch benches (read SNM, write margin and 
 fixed-seed samples where the rows take 50 (`make typical SAMPLES=50` takes 50), and the array's
 own bench. It judges each row at tt, whatever corners the row is signed at, and prints one
 results table, `build/typical.md`, whose Where column says tt. It takes about as long as its
-longest run, the pattern at tt: 5 min 51 s on 8 cores on 2026-12-26 (commit 6bf948a), with
-every row met at tt.
+longest run, the pattern at tt: 5 min 51 s on 8 cores on 2026-12-26 (commit 6bf948a, before the
+sleep mode), with every row met at tt. It has not been run since the sleep benches joined it.
 
 ```
 make typical
@@ -174,7 +178,8 @@ pytest, draw the array, and then run `signoff run` on each configuration in `sig
 side by side. Each configuration's log ends with its verdict, and its whole results table is
 written to `build/signoff/NAME/spec/table.md`. `.ci/run` installs what the project uses (make,
 patch, a Python venv with `tests/requirements.txt`), checks for the tools above and runs
-`make test`. It took 15 min 15 s on 8 cores in the run named under Results.
+`make test`. It took 20 min 51 s of wall time and 146 CPU-min on 8 cores in the run named under
+Results, under the 200 CPU-min that keep a 2-core machine within CI's 120 min.
 
 ```
 .ci/run
