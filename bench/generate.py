@@ -542,8 +542,8 @@ def standby():
 # The clock is stopped low with CEN high. The supply is averaged over two late windows of each
 # phase, standby with SLEEP low and then sleep. In standby the windows must agree within
 # IDLE_DRIFT_PCT. In sleep the supply still falls slowly, since floating nodes such as the sense
-# amplifiers' tails and the droop stage's mirror node charge through subthreshold devices, so the
-# late window must lie below the early one and its figure bounds the settled current from above.
+# amplifiers' tails charge through subthreshold devices, so the late window must lie below the
+# early one and its figure bounds the settled current from above.
 # Either figure is printed only when every latch has kept its side.
 IDLE_SLEEP_RISE_NS = 600
 IDLE_END_NS = 3600
@@ -1083,8 +1083,9 @@ def sleep_function():
 # The deck starts from the sleep state, with VDDP at VSS. The droop stage stays biased in sleep,
 # so VWL starts at its level.
 # Reads of word 15 follow from the first permitted edge, each raising word line 15 and DWL for as
-# long as a self-timed read at ss_cold holds WLEN. The bias takes 1.5 us at ss_cold to come up,
-# longer than 64 reads, so the reads go on for 2.4 us, past the release of the bypass.
+# long as a self-timed read at ss_cold holds WLEN. The 120 reads, 2.4 us, go on past the 64 that
+# the row asks for, as long as a bias start-up at ss_cold took in a first cut that turned the droop
+# stage off in sleep.
 WAKE_SLEEP_FALL_NS = 10
 WAKE_PERIOD_NS = 20
 WAKE_READS = 120

@@ -44,10 +44,15 @@ Wake-up
 
 The sequence after SLEEP falls:
 
-#. The header opens and VDDP rises within 1.6 ns at ss_cold. The gated blocks settle with the clock
-   low, WLEN, RDEN and WREN low.
-#. SLP falls after the wake delay (16 ns at ss_cold, 3.5 ns at ff_hot) and the clamps let go.
+#. The header opens and VDDP passes half the supply 0.66 ns (ff_hot) to 1.63 ns (ss_cold) after
+   SLEEP falls. The gated blocks settle with the clock low, WLEN, RDEN and WREN low.
+#. SLP falls after the wake delay, 3.1 ns (ff_hot) to 15.9 ns (ss_cold) after SLEEP, and the
+   clamps let go.
 #. The first access is permitted tWAKE = 45 ns after SLEEP falls.
+
+These figures are ``wake_vddp_ns`` and ``wake_slp_ns`` of ``sleep_function`` in the CI run on a
+clean clone of commit 9e3d4b0. In the same runs VDDP sat under 0.06 mV and every word line under
+0.05 mV at the end of sleep.
 
 Since the droop stage never sleeps, VWL needs no charge at wake-up and its loop is up from the
 first edge. ``wake_vwl`` still checks it: the deck starts from the sleep state with VDDP at VSS
