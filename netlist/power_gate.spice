@@ -13,8 +13,8 @@ XMP8 sleep_f sleep_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0
 * HEADER AND DISCHARGE
 * The gated supply VDDP is pulled to VSS in sleep, so the gated blocks sit at a known state and
 * never float at mid-rail against the always-on gates that they feed.
-XMPhead VDDP sleep_i VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.3 as=58 ad=58 ps=400.58 pd=400.58  $ under 30 mV drop at the periphery's peak current
-XMNdischarge VDDP sleep_i VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ empties the gated blocks in some 100 ns
+XMPhead VDDP sleep_i VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.3 as=58 ad=58 ps=400.58 pd=400.58  $ wide for little drop: clock to far word line at ss_cold is 1.98 ns behind it, 1.95 ns before the sleep mode
+XMNdischarge VDDP sleep_i VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ empties the gated blocks within the 160 ns of sleep in sleep_function
 
 * WAKE DELAY
 * SLP rises with SLEEP and falls a delay after it, so the clamps let go and VWL is charged only
