@@ -16,7 +16,7 @@ Block diagram
 ::
 
       SLEEP -->+------------+  VDDP to control, predecoders, write drivers, replica timing
-               | power_gate |  SLP to the clamps, the droop stage and the clock
+               | power_gate |  SLP to the clamps and the clock
                +------------+
                 TRIM1 TRIM0
                      |

@@ -11,7 +11,7 @@ word-line delay. A SLEEP pin keeps the words and Q while the periphery's supply 
 
 ```
   SLEEP -->+------------+  VDDP to control, predecoders, write drivers, replica timing
-           | power_gate |  SLP to the clamps, the droop stage and the clock
+           | power_gate |  SLP to the clamps and the clock
            +------------+
             TRIM1 TRIM0
                  |
