@@ -542,12 +542,12 @@ def standby():
 # The clock is stopped low with CEN high. The supply is averaged over two late windows of each
 # phase, standby with SLEEP low and then sleep. In standby the windows must agree within
 # IDLE_DRIFT_PCT. In sleep the supply still falls slowly, since floating nodes such as the sense
-# amplifiers' tails charge through subthreshold devices, so the late window must lie below the
-# early one and its figure bounds the settled current from above.
+# amplifiers' tails and the droop stage's mirror node charge through subthreshold devices, so the
+# late window must lie below the early one and its figure bounds the settled current from above.
 # Either figure is printed only when every latch has kept its side.
 IDLE_SLEEP_RISE_NS = 600
 IDLE_END_NS = 3600
-IDLE_MAX_STEP_NS = 5
+IDLE_MAX_STEP_NS = 2
 IDLE_WINDOWS = {"standby": [(200, 400), (400, 600)], "sleep": [(1600, 2600), (2600, 3600)]}
 IDLE_DRIFT_PCT = 1
 
@@ -1080,12 +1080,10 @@ def sleep_function():
 
 
 # WAKE-UP DECK
-# The deck starts from the sleep state, with VDDP at VSS. The droop stage stays biased in sleep,
-# so VWL starts at its level.
+# The droop stage starts from its sleep state, as after a long sleep: bias, VWL and VDDP at VSS.
 # Reads of word 15 follow from the first permitted edge, each raising word line 15 and DWL for as
-# long as a self-timed read at ss_cold holds WLEN. The 120 reads, 2.4 us, go on past the 64 that
-# the row asks for, as long as a bias start-up at ss_cold took in a first cut that turned the droop
-# stage off in sleep.
+# long as a self-timed read at ss_cold holds WLEN. The bias takes 1.5 us at ss_cold to come up,
+# longer than 64 reads, so the reads go on for 2.4 us, past the release of the bypass.
 WAKE_SLEEP_FALL_NS = 10
 WAKE_PERIOD_NS = 20
 WAKE_READS = 120
@@ -1147,20 +1145,23 @@ def wake_vwl():
               for c in range(BITS)]
     lines += [f".ic v(xdwl_cell_{c}.q)=0 v(xdwl_cell_{c}.qb)={{vdd}}" for c in range(BITS)]
     lines += ["", ".options klu", f".tran 0.1n {ns(last + 100)}n 0 {WAKE_MAX_STEP_NS}n", "", ".control", "set num_threads=1",
-              "save v(vwl) v(vwl_11) v(slp) v(wl15) v(xdroop.bias)", "run",
+              "save v(vwl) v(vwl_11) v(slp) v(wl15) v(xdroop.ready_n) v(xdroop.bias)", "run",
               "let half = supply / 2",
               f"meas tran t_slp when v(slp)=half fall=1",
+              f"meas tran t_ready when v(xdroop.ready_n)=half fall=1",
               "meas tran vwl_first find v(vwl) at=$&first",
               "meas tran vwl_lowest min v(vwl) from=$&first to=$&last",
               "meas tran vwl_lowest_64 min v(vwl) from=$&first to=$&sixty_fourth",
               "meas tran vwl_reference avg v(vwl_11) from=$&first to=$&last",
               f"let slp_ns = (t_slp - {WAKE_SLEEP_FALL_NS}e-9) * 1e9",
+              f"let ready_ns = (t_ready - {WAKE_SLEEP_FALL_NS}e-9) * 1e9",
               "let first_droop_mv = (supply - vwl_first) * 1000",
               "let droop11_mv = (supply - vwl_reference) * 1000",
               "let lowest_droop_mv = (supply - vwl_lowest) * 1000",
               "let margin_64_mv = (vwl_lowest_64 - vwl_reference) * 1000",
               "let margin_mv = (vwl_lowest - vwl_reference) * 1000",
-              "print slp_ns first_droop_mv lowest_droop_mv droop11_mv margin_64_mv margin_mv",
+              "let reads_before_ready = floor((t_ready - first) / period)",
+              "print slp_ns ready_ns reads_before_ready first_droop_mv lowest_droop_mv droop11_mv margin_64_mv margin_mv",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -14,10 +14,15 @@ Vselect select_source 0 0
 Rselect select_source wlb {rsource}
 
 * WORD LINE
-* One word-line driver of the row decoder, at its sizes, with its row gate output held low.
-Xdroop vdd trim1 trim0 0 vwl 0 wl_droop
+* One word-line driver of the row decoder, at its sizes, with its row gate output held low. The
+* driver runs from Vcopy, which takes VWL at the droop stage's operating point before the write
+* sweeps, and the stage's supply is then cut (see SOLVER). A word line draws no DC current, so the
+* copy is exact.
+Vdroop vdd_droop 0 {vdd}
+Xdroop vdd_droop trim1 trim0 0 vwl 0 wl_droop
+Vcopy vwl_copy 0 0
 XMNdriver wl0 wlb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XMPdriver wl0 wlb vwl vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMPdriver wl0 wlb vwl_copy vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * CELL AND BITLINES
 * The swept bitline is the level a write driver would pull to. The other bitline stays at VDD.
@@ -28,10 +33,24 @@ Xcell bl blb wl0 vdd 0 sram_cell
 * START STATE
 .nodeset v(xcell.q)={qstart*vdd} v(xcell.qb)={(1-qstart)*vdd}
 
+* SOLVER
+* With the droop stage's sleep logic in the matrix, Newton failed at every point of a sweep at 1 to
+* 3% of the mismatch draws, and each point fell back on dynamic gmin stepping, which could leave
+* the cell at its saddle point or on the wrong side. The write sweeps therefore solve the cell and
+* its driver alone: VWL is copied and the stage's supply is cut, so its nodes sit at VSS. itl1 =
+* 500 leaves room for the operating points with the stage powered, which took up to about 100
+* Newton iterations at some draws.
+.options itl1=500
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+let vwl_level = v(vwl)
+set vwl_copy = "$&vwl_level"
+alter Vcopy dc = $vwl_copy
+alter Vdroop dc = 0
 op
 let wl_mv = 1000*v(wl0)
 echo "wl_mv = $&wl_mv"
@@ -47,8 +66,11 @@ setscale bl
 wrdata write_q.dat q qb
 
 * QB SIDE
+* reset drops what alter set, so the copy is set again
 alterparam qstart = 0
 reset
+alter Vcopy dc = $vwl_copy
+alter Vdroop dc = 0
 dc Vblb $top 0 -0.01
 let blb = v(blb)
 let q = v(xcell.q)

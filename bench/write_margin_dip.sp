@@ -14,10 +14,16 @@ Vselect select_source 0 0
 Rselect select_source wlb {rsource}
 
 * WORD LINE
-* One word-line driver of the row decoder, at its sizes, with its row gate output held low.
-Xdroop vdd trim1 trim0 0 vwl 0 wl_droop
+* One word-line driver of the row decoder, at its sizes, with its row gate output held low. The
+* driver runs from Vcopy, which takes the held level of VWL before the write sweeps, and the
+* droop stage's supply is then cut (see SOLVER). A word line draws no DC current, so the copy is
+* exact. Through the transient the copy sits at VSS and the cell's word line stays low; the two
+* row loads below carry the reads.
+Vdroop vdd_droop 0 {vdd}
+Xdroop vdd_droop trim1 trim0 0 vwl 0 wl_droop
+Vcopy vwl_copy 0 0
 XMNdriver wl0 wlb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XMPdriver wl0 wlb vwl vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMPdriver wl0 wlb vwl_copy vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * ROW LOADS
 * Two rows, a data row and the dummy row, are charged from VWL every 20 ns as in back-to-back reads.
@@ -45,6 +51,15 @@ Xcell bl blb wl0 vdd 0 sram_cell
 * START STATE
 .nodeset v(xcell.q)={qstart*vdd} v(xcell.qb)={(1-qstart)*vdd}
 
+* SOLVER
+* With the droop stage's sleep logic in the matrix, Newton failed at every point of a sweep at 1 to
+* 3% of the mismatch draws, and each point fell back on dynamic gmin stepping, which could leave
+* the cell at its saddle point or on the wrong side. The write sweeps therefore solve the cell and
+* its driver alone: VWL is copied at its held level and the stage's supply is cut, so its nodes
+* sit at VSS with Ihold off. itl1 = 500 leaves room for the operating points with the stage
+* powered, which took up to about 100 Newton iterations at some draws.
+.options itl1=500
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -52,7 +67,8 @@ set wr_vecnames
 op
 let supply = v(vdd)
 set top = "$&supply"
-let wl_dc_mv = 1000*v(wl0)
+* The word line is at VSS until the copy is set, and in DC it takes VWL's level
+let wl_dc_mv = 1000*v(vwl)
 echo "wl_dc_mv = $&wl_dc_mv"
 
 * LOWEST VWL UNDER BACK-TO-BACK READS
@@ -68,6 +84,12 @@ meas dc hold_current when v(vwl)=$lowest
 set hold = "$&hold_current"
 alter Ihold dc=$hold
 op
+let vwl_level = v(vwl)
+set vwl_copy = "$&vwl_level"
+alter Vcopy dc = $vwl_copy
+alter Vdroop dc = 0
+alter Ihold dc = 0
+op
 let wl_mv = 1000*v(wl0)
 echo "wl_mv = $&wl_mv"
 
@@ -80,8 +102,11 @@ setscale bl
 wrdata write_q.dat q qb
 
 * QB SIDE
+* reset drops what alter set, so the copy is set again at the held level
 alterparam qstart = 0
 reset
+alter Vcopy dc = $vwl_copy
+alter Vdroop dc = 0
 dc Vblb $top 0 -0.01
 let blb = v(blb)
 let q = v(xcell.q)

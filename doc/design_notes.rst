@@ -340,8 +340,7 @@ Floating mirror node in sleep
 ``wl_droop`` alone in sleep at ff_hot, from an operating point, drew 0.67 uA. With the sinks off
 the mirror node floated to 1.26 V, which turned on the eight pass devices (76 nA each) and the
 mirror diode, all into VWL held at VSS. Fix: two 0.42/0.3 um PMOS hold the mirror node and the
-followers' gate at VDD in sleep. The stage then drew 0.1 nA. These PMOS, the VWL clamp and the rest
-of the stage's sleep switches are out again for now (the last entry).
+followers' gate at VDD in sleep. The stage then drew 0.1 nA.
 
 A write in sleep reached the cells at ss_cold
 ---------------------------------------------
@@ -386,7 +385,31 @@ Nodesets on the stage's logic nodes, stack orders that keep every series node at
 the clamps of the bias node, VWL and the mirror node, a gmin of 1e-11 or 1e-10 S, more iterations
 (``itl2=500``), KLU and a retry of each sweep at a larger gmin each moved which mismatch draws
 stalled, but no set of 700 runs came out clean. Leaving out single devices made a given draw
-converge and moved the stall to other draws, so no one device was found to cause it. Fix for now:
-the stage is back as it was before the sleep mode, with an SLP port and no load on it, so it stays
-biased in sleep. ``sleep_current`` and the sleep path's planted fault stand in ``signoff/pending``
-(``doc/sleep_notes.rst``).
+converge and moved the stall to other draws, so no one device was found to cause it. For one
+commit (9e3d4b0) the stage went back to its netlist from before the sleep mode and stayed biased in
+sleep.
+
+Cause: one of those draws, run alone with signoff's start-up file, took 101 Newton iterations at
+each sweep point, over the default itl1 of 100 (it is itl1, not itl2, that bounds these points in
+the ngspice here), against 17 with the stage as it was before. The stage alone took 87. With
+itl1 at 500 and nodesets on the stage's sleep logic, another draw still failed at every point,
+and at 5000 iterations too, while the stage alone converged there in 22 iterations and the cell
+with its driver on a fixed VWL in 9: the two blocks converged apart and not together. A copy of
+VWL between them, with the stage still powered, still voided 4 of 500 ``write_margin`` runs and
+6 of the ``write_margin_dip`` runs at tt and ss_cold.
+
+Fix: the write sweeps solve the cell and its driver alone. Each deck copies VWL from the stage's
+operating point (in ``write_margin_dip``, at its held level) into a source that feeds the driver,
+then cuts the stage's supply, so its nodes sit at VSS; a word line draws no DC current, so the
+copy is exact. ``itl1 = 500`` leaves room for the operating points with the stage powered. All 500 runs of each deck at the five corners and both temperatures
+(``signoff sim``, 50 samples) then came out with the right start state, and the stage's sleep
+switches are back.
+
+The QB side of ``write_margin_dip`` ran with VWL at rest
+--------------------------------------------------------
+
+The deck set its holding current with ``alter`` and then, for the QB side, loaded the circuit again
+with ``reset``, which drops what ``alter`` set. So the QB side ran with no holding current, VWL at
+its resting level, and only the Q side measured the write with VWL held low. Found while tracing
+the stall above. Fix: after ``reset`` the deck sets the copy of VWL again, at its held level, so
+both sides run with VWL held at its lowest level.
