@@ -3,7 +3,7 @@ ARRAY_CONFIG := signoff/sram_array.toml
 TIMING_CONFIG := signoff/characterise/sram16x16_timing.toml
 TIMING_CORNERS := ss_cold ff_hot
 LEAKAGE_CONFIG := signoff/characterise/sram16x16_leakage.toml
-BENCHES := pattern critical access power standby droop sag early_inputs sleep_current sleep_function wake_vwl \
+BENCHES := pattern critical access power standby droop sag early_inputs sleep_current sleep_function wake_vwl power_up \
 	model logic flow
 MISMATCH_BENCHES := read_snm write_margin write_margin_dip sense
 PYTHON ?= python3
