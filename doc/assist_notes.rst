@@ -15,17 +15,18 @@ sits on VSS:
   current ratio, so it rises with temperature and follows process with a gain of about 0.3.
 - The triode units carry the replica current plus one unit on TRIM0 and two on TRIM1. Code 01,
   10 and 11 give about 0.18, 0.29 and 0.42 of the overdrive.
-- Code 00 turns on a 20 um bypass PMOS from VDD to VWL.
+- Code 00 turns on an 80/0.3 um bypass PMOS from VDD to VWL.
 
 A replica PMOS diode (2/0.5 um) turns the reference into a gate voltage, and two followers of
 26/0.5 um, 26 times its width together, copy it onto VWL. The followers' drains meet 16 sink units and a mirror diode, and eight mirror units
 hand the diode's current to VWL. A dip of VWL turns the followers down and the pass devices up.
-The bias is a PMOS with its gate on VSS, so the stage has no start-up state to escape. The stage
-stays biased in sleep for now (``doc/sleep_notes.rst``).
+The bias is a PMOS with its gate on VSS while awake, so the stage has no start-up state to escape.
+In sleep those gates go to VDD, the bias node and VWL are held at VSS, and the bypass holds VWL at
+VDD after wake-up until a bias-ready detector trips (``doc/sleep_notes.rst``).
 
 The decoupling is nine PMOS devices of 20/8 um between VWL and VDD. Their gates are on VDD and
-their wells, sources and drains on VWL, so the droop biases the n-well into accumulation. We
-measured 3 to 7 fF/um2 in that orientation against 2 to 3.5 fF/um2 with the well on VDD and the
+their wells, sources and drains on VWL, so the droop biases the n-well into accumulation. AC runs
+gave 3 to 7 fF/um2 in that orientation against 2 to 3.5 fF/um2 with the well on VDD and the
 gate on VWL (AC, 1 MHz, droop 50 to 300 mV, tt 1.8 V 25 C, ss 1.4 V -20 C, ff 1.95 V 85 C). The
 1440 um2 give about 4 pF at ff and 85 C and 9 pF at ss and -20 C. Because the capacitor is tied to
 VDD, a supply sag carries VWL down with it.
@@ -41,7 +42,7 @@ Pin   Direction Function
 VDD   supply    supply and reference of the droop
 TRIM1 input     droop code, static
 TRIM0 input     droop code, static
-SLP   input     sleep, from ``power_gate``; no load yet, the stage stays biased in sleep
+SLP   input     sleep, from ``power_gate``: the stage draws nothing and VWL is held at VSS
 VWL   output    word-line driver supply, VDD less the droop
 VSS   supply    ground
 ===== ========= ==============================================
@@ -65,6 +66,8 @@ All three are mean minus 3 sigma of 50 samples a point, from ``signoff sim
 signoff/sram16x16.toml read_snm write_margin -j 2`` on 2026-12-25. Each run took about 1.5 s of
 CPU, most of it in the DC sweeps, because the droop stage (61 devices) is solved at every sweep
 point. The SNM sweeps use 10 mV steps; against 5 mV steps the figure moved by 0.04 mV at sf_hot.
+With the stage's sleep switches in, the CI run of 2c4cf62 gives 244.7 mV, 192.8 mV and 213.3 mV
+at the same points.
 
 The mismatch of the droop stage moves VWL with a sigma of about 6 mV at every point. Most of it
 is the replica PMOS (2/0.5 um), whose offset against the followers appears directly on VWL.

@@ -8,7 +8,7 @@ cells are drawn under logic rules. Read stability at low supply comes from word-
 every word-line driver takes its high level from a rail VWL that a droop stage holds below VDD,
 by an amount set by two static trim pins. The sense amplifiers are fired by a replica column on
 the far end of a dummy word line, so the sense timing follows both the assist and the word-line
-delay. A sleep mode keeps the stored words and Q with the periphery's supply cut.
+delay. A sleep mode keeps the stored words and Q at a fraction of a microampere.
 
 Block diagram
 -------------
@@ -16,7 +16,7 @@ Block diagram
 ::
 
       SLEEP -->+------------+  VDDP to control, predecoders, write drivers, replica timing
-               | power_gate |  SLP to the clamps and the clock
+               | power_gate |  SLP to the clamps, the droop stage and the clock
                +------------+
                 TRIM1 TRIM0
                      |
@@ -86,12 +86,15 @@ word line on for the whole high phase, so the high phase must be long enough to 
 Sleep
 ~~~~~
 
-With SLEEP high no clock edge starts an access and the stored words and Q are kept. The control,
-the predecoders, the write drivers and the replica timing lose their supply behind a header, and
-every word line is held low. The droop stage stays biased, so VWL keeps its level and the macro
-still draws the droop stage's bias in sleep (see Supply current). SLEEP may change only while CLK
-is low and CEN is high, at least 5 ns before the next rising edge, and is held for at least one
-cycle. The first access may come tWAKE after SLEEP falls (``doc/sleep_notes.rst``).
+With SLEEP high no clock edge starts an access, the stored words and Q are kept, and the macro
+draws the leakage of its array, sense amplifiers and Q latches only. The control, the predecoders,
+the write drivers and the replica timing lose their supply behind a header, the droop stage's bias
+is off and VWL is held at VSS, and every word line is held low. SLEEP may change only while CLK is
+low and CEN is high, at least 5 ns before the next rising edge, and is held for at least one cycle.
+The first access may come tWAKE after SLEEP falls. VWL is then held at VDD, the state of code 00,
+until the droop stage's bias is up, 0.35 to 1.53 us later, and it then settles onto the code-10
+level. Accesses run normally through that time, and the same hold covers power-up
+(``doc/sleep_notes.rst``).
 
 ::
 
@@ -148,29 +151,27 @@ Supply current
 
 In standby the clock is stopped low and CEN is high. The whole macro then draws the droop stage's
 bias, which holds VWL at its level, and the leakage of the periphery and the array. In sleep the
-periphery's supply is cut, and the droop stage's bias is nearly all that is left. The array and
-its precharge alone draw far less (the ``standby_current`` row, 0.03 uA at ff_hot).
+droop stage's bias is off and the periphery's supply is cut, so the array, the sense amplifiers
+and the Q latches leak alone. The array and its precharge alone draw the ``standby_current`` row
+(0.03 uA at ff_hot).
 
-========= ============ ============= ============ ===============
-Corner    Standby,     Droop stage   Sleep,       Sleep, outside
-          whole macro  (uA)          whole macro  the droop stage
-          (uA)                       (uA)         (uA)
-========= ============ ============= ============ ===============
-tt        14.06        14.03         14.03        0.005
-ss_cold   3.33         3.32          3.33         0.003
-ff_hot    26.16        20.77         20.89        0.12
-sf_hot    4.24         4.15          4.17         0.02
-fs_cold   4.58         4.57          4.58         0.003
-========= ============ ============= ============ ===============
+========= ============ ============= ============
+Corner    Standby,     Droop stage   Sleep,
+          whole macro  in standby    whole macro
+          (uA)         (uA)          (uA)
+========= ============ ============= ============
+tt        14.70        14.67         0.005
+ss_cold   3.48         3.48          0.003
+ff_hot    27.08        21.70         0.12
+sf_hot    4.42         4.34          0.02
+fs_cold   4.79         4.78          0.003
+========= ============ ============= ============
 
 These come from the ``sleep_current`` bench (``bench/sleep_current.sp``, a settled transient of
 the whole macro with every cell and output latch set, standby averaged over 400 to 600 ns and sleep
-over 2.6 to 3.6 us) in the CI run on a clean clone of commit 9e3d4b0, 2026-12-26. The sleep figure
-includes the current into every input pin. The droop stage is metered in standby, and the last
-column takes that figure from the sleep figure, since the stage draws the same in sleep. The
-``sleep_current`` row's 3 uA is met only once the droop stage has sleep switches
-(``doc/sleep_notes.rst``). The active power at 1.8 V, tt, 25 C and one access per 50 ns is the
-``active_power`` row below.
+over 2.6 to 3.6 us) in the CI run on a clean clone of commit 2c4cf62, 2026-12-26. The sleep figure
+includes the current into every input pin. The active power at 1.8 V, tt, 25 C and one access per
+50 ns is the ``active_power`` row below.
 
 Views
 -----
@@ -194,25 +195,20 @@ Known limitations
   has no layout of its own, so no area, LEF or Liberty is given yet.
 - The cycle time is verified only at 20 ns, with a 10 ns clock-high phase.
 - Q is characterised into 10 fF, with inputs driven through 200 ohm with 0.2 ns edges.
-- In sleep the droop stage keeps its bias, which is nearly all of the sleep current (20.9 uA at
-  ff_hot), so the sleep current's limit of 3 uA is not met (``signoff/pending``,
-  ``doc/sleep_notes.rst``).
 - Items open in ``signoff/pending``: nothing compares the drawn array with the kit's cells by
   signoff's own check, the extracted array carries the same wiring capacitance at every corner,
-  the stock flow times both Liberty corners with one set of parasitics, a cell that no deck
-  writes or sets can start near mid-rail in an operating point, the sleep current row is unmet,
-  and the planted fault of the sleep path is not yet in.
+  the stock flow times both Liberty corners with one set of parasitics, and a cell that no deck
+  writes or sets can start near mid-rail in an operating point.
 
 Specification
 -------------
 
 Every row of the specification and every row of our own, from the CI run on a clean clone of
-commit 9e3d4b0 (2026-12-26, ``.ci/run``, SIGNOFF OPEN for the macro with only ``sleep_current``
-open, SIGNOFF PASS for the array). Where gives the corner of the worst figure (the first of the
-row's corners where figures tie, and tt for the logic and flow rows, which no transistor corner
-bears on), and "3sigma of 50 samples" is mean minus 3 sigma over fixed-seed mismatch samples. The
-read SNM row at 1.3 V is a stretch row and gates nothing. The sleep current row is unmet and stands
-in ``signoff/pending``.
+commit 2c4cf62 (2026-12-26, ``.ci/run``, SIGNOFF PASS for the macro and for the array). Where gives
+the corner of the worst figure (the first of the row's corners where figures tie, and tt for the
+logic and flow rows, which no transistor corner bears on), and "3sigma of 50 samples" is mean
+minus 3 sigma over fixed-seed mismatch samples. The read SNM row at 1.3 V is a stretch row and
+gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -225,17 +221,17 @@ in ``signoff/pending``.
      - Source
    * - Read SNM at 1.4 V, word line at its underdrive level, mean minus 3 sigma, worst corner
      - at least 70 mV
-     - 247.23 mV
+     - 244.73 mV
      - sf_hot temp=-20 vdd=1.4, 3sigma of 50 samples
      - transistors, schematic
    * - Write margin (bitline level at which the cell flips) at 1.4 V, mean minus 3 sigma, worst corner
      - at least 100 mV
-     - 196.9 mV
+     - 192.76 mV
      - fs_cold temp=85 vdd=1.4, 3sigma of 50 samples
      - transistors, schematic
    * - Read SNM at 1.3 V, mean minus 3 sigma, worst corner (stretch)
      - at least 40 mV
-     - 215.54 mV
+     - 213.25 mV
      - sf_hot temp=-20 vdd=1.3, 3sigma of 50 samples
      - transistors, schematic
    * - Checkerboard and inverse over all 16 words, bits read back correctly, typical corner
@@ -265,7 +261,7 @@ in ``signoff/pending``.
      - transistors, extracted array
    * - Active power of all blocks with the droop stage, 1.8 V, typical, 25 C, one access per 50 ns
      - at most 200 uW
-     - 152.78 uW
+     - 154.92 uW
      - tt
      - transistors, extracted array
    * - Real-number model against transistors, access time error
@@ -300,7 +296,7 @@ in ``signoff/pending``.
      - collar (Icarus or routed)
    * - Droop at the chosen code at 85 C less its droop at -20 C, at each corner's process and supply
      - at least 0 mV
-     - 41.534 mV
+     - 41.535 mV
      - ss_cold
      - transistors, schematic
    * - Sign changes of VWL about its settled level after a 10 uA load step, one overshoot allowed
@@ -310,17 +306,17 @@ in ``signoff/pending``.
      - transistors, schematic
    * - Static supply current of the droop stage at the chosen code, 1.8 V, typical, 25 C
      - at most 20 uA
-     - 14.029 uA
+     - 14.668 uA
      - tt
      - transistors, schematic
    * - Write margin at 1.4 V with VWL held at its lowest level under back-to-back reads, mean minus 3 sigma
      - at least 100 mV
-     - 159.39 mV
+     - 169.8 mV
      - fs_cold temp=85, 3sigma of 50 samples
      - transistors, schematic
    * - Lowest VDD - VWL while the host supply falls 0.4 V in 10 ns with reads running
      - at least 0 mV
-     - 83.303 mV
+     - 83.746 mV
      - ss_cold temp=85
      - transistors, schematic
    * - Reads that fail (differential under 100 mV or a flipped cell) during the host supply sag
@@ -335,12 +331,12 @@ in ``signoff/pending``.
      - transistors, extracted array
    * - Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma
      - at least 0 mV
-     - 1269.9 mV
+     - 1262.9 mV
      - ss_cold, 3sigma of 50 samples
      - transistors, schematic
    * - Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma
      - at least 0 mV
-     - 913.16 mV
+     - 906.57 mV
      - fs_cold, 3sigma of 50 samples
      - transistors, schematic
    * - Model stage: clock edge to the far end of word line 15 at half swing, 1.4 V, slow, -20 C
@@ -350,7 +346,7 @@ in ``signoff/pending``.
      - model, from schematic blocks
    * - Model stage: far word line to SAE at half swing, 1.4 V, slow, -20 C
      - at most 1 ns
-     - 0.9348 ns
+     - 0.9346 ns
      - ss_cold
      - model, from schematic blocks
    * - Model stage: SAE to Q at half swing, slower data value, 1.4 V, slow, -20 C
@@ -358,9 +354,9 @@ in ``signoff/pending``.
      - 1.002 ns
      - ss_cold
      - model, from schematic blocks
-   * - Whole macro's supply current with SLEEP high and the clock stopped low, settled transient (unmet)
+   * - Whole macro's supply current with SLEEP high and the clock stopped low, settled transient
      - at most 3 uA
-     - 20.892 uA
+     - 0.11916 uA
      - ff_hot
      - transistors, extracted array
    * - Words kept through sleep, a write and a read in sleep ignored, accesses from the first permitted edge, bits correct
@@ -370,7 +366,12 @@ in ``signoff/pending``.
      - transistors, extracted array
    * - Lowest VWL less VDD less the code-11 droop, back-to-back reads from the first permitted edge after SLEEP falls
      - at least 0 mV
-     - 13.76 mV
+     - 20.639 mV
+     - ss_cold
+     - transistors, schematic
+   * - Highest VDD - VWL from the end of a 1 us supply ramp until the droop stage's bias is up, SLEEP low
+     - at most 10 mV
+     - 0.075267 mV
      - ss_cold
      - transistors, schematic
    * - Bitline differential of the far cell 0.3 ns after word line 15 reaches half its level

@@ -261,21 +261,20 @@ closed.
        uA through the word-line drivers.
      - breaks a budget
      - The periphery runs from VDDP behind a 200/0.3 um header that SLEEP opens, with VDDP pulled
-       to VSS in sleep. The sense amplifiers with their Q latches, the row gates and drivers and
-       ``power_gate`` stay on VDD, with long PMOS where they are off in sleep. PCHB, WREN, SAE
-       and the predecoded lines are clamped, and every input pin meets only gates. The droop
-       stage's sleep switches are not in: it stays biased in sleep (20.8 uA at ff_hot).
-     - Row ``sleep_current`` at every corner, open in ``signoff/pending``; the leakage tally in
-       ``doc/sleep_notes.rst``. The planted fault of the sleep path is pending too.
+       to VSS in sleep. The sense amplifiers with their Q latches, the row gates and drivers, the
+       droop stage and ``power_gate`` stay on VDD, with long PMOS where they are off in sleep.
+       The droop stage's units are off and VWL is held at VSS in sleep. PCHB, WREN, SAE and the
+       predecoded lines are clamped, and every input pin meets only gates.
+     - Row ``sleep_current`` at every corner, the leakage tally in ``doc/sleep_notes.rst``, and
+       the fault ``tests/faults/bypass_on_in_sleep.patch``.
    * - S2
      - After SLEEP falls the droop stage's bias needs 0.5 to 1.5 us to come up, and until then
        VWL has only its capacitor, so back-to-back reads from the first edge would pull it below
        the code-11 droop. A check of the first access alone would pass.
      - breaks function
-     - The droop stage stays biased through sleep, so VWL is regulated from the first edge. A first
-       cut that turned the stage off held VWL at VDD through the bypass until a bias-ready detector
-       tripped, and met the row on the working tree, but its logic stalled the write-margin sweeps
-       (``doc/design_notes.rst``). The first access is permitted tWAKE = 45 ns after SLEEP falls.
+     - VWL is held at VDD through the bypass from SLEEP's fall, and at power-up, until a
+       bias-ready detector (two sink units against one source unit) trips. The first access is
+       permitted tWAKE = 45 ns after SLEEP falls.
      - Rows ``wake_vwl`` (120 back-to-back reads from the first permitted edge, from the sleep
-       state, at every corner) and ``sleep_function`` (the macro at every corner), and tWAKE in
-       the datasheet.
+       state, at every corner), ``power_up_vwl`` (a 1 us supply ramp, at every corner) and
+       ``sleep_function`` (the macro at every corner), and tWAKE in the datasheet.

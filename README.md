@@ -11,7 +11,7 @@ word-line delay. A SLEEP pin keeps the words and Q while the periphery's supply 
 
 ```
   SLEEP -->+------------+  VDDP to control, predecoders, write drivers, replica timing
-           | power_gate |  SLP to the clamps and the clock
+           | power_gate |  SLP to the clamps, the droop stage and the clock
            +------------+
             TRIM1 TRIM0
                  |
@@ -87,23 +87,24 @@ OpenROAD flow on sky130hd with the slow (ss, 1.4 V, -40 C) and fast (ff, 1.95 V,
 With SLEEP high the control, the decoder's predecoders, the write drivers and the replica timing
 lose their supply VDDP behind a 200/0.3 um header in `netlist/power_gate.spice`, and VDDP is pulled
 to VSS. The array, the precharge, the sense amplifiers with their Q latches, the row gates and
-drivers and the droop stage stay on VDD. PCHB, WREN, SAE and the predecoded lines are clamped low,
-and SLP stops the control's clock. The first access is permitted 45 ns (tWAKE) after SLEEP falls.
-The droop stage still draws its bias in sleep, so `sleep_current` is not met and stands in
-`signoff/pending`: its sleep switches made the write-margin sweeps stall (`doc/sleep_notes.rst`,
-`doc/design_notes.rst`).
+drivers and the droop stage stay on VDD, with long PMOS where they are off in sleep. PCHB, WREN,
+SAE and the predecoded lines are clamped low, the droop stage's bias is off and VWL is held at VSS,
+and SLP stops the control's clock. After SLEEP falls, and at power-up, the droop stage holds VWL
+at VDD through its bypass until a bias-ready detector trips, and the first access is permitted
+45 ns (tWAKE) after the fall. `doc/sleep_notes.rst` has the wake-up sequence and the leakage tally.
 
 The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-`spec/table.md` of both configurations from the CI run on a clean clone of commit 9e3d4b0,
+`spec/table.md` of both configurations from the CI run on a clean clone of commit 2c4cf62,
 2026-12-26: `.ci/run` with an empty HOME and a copy of `../shared` beside the clone, 8 cores,
-20 min 51 s of wall time and 146 CPU-min (140 min user, 6 min system). It ended SIGNOFF OPEN for
-`sram16x16`, with every row met but `sleep_current`, which stands in `signoff/pending` (the droop
-stage keeps its bias in sleep), and with the three planted faults of the macro caught, and SIGNOFF
-PASS for `sram_array`, with its layout fault caught. The commits after 9e3d4b0 change documents
-only.
+32 min 14 s of wall time and 198 CPU-min (192 min user, 6 min system). Three other jobs (the
+layout work of the next blocks) shared the 8 cores through the whole run, so the wall time is
+longer than the machine alone gives; the run of 0f766a7, the same design without the `power_up`
+row, took 28 min 16 s and 186 CPU-min with the same jobs sharing its last 18 minutes. Both ended
+SIGNOFF PASS for `sram16x16`, with the four planted faults of the macro caught, and for
+`sram_array`, with its layout fault caught.
 
 The rows of the macro come from transistors, except the model's and the logic's. In the Array
 column, "extracted" marks rows whose benches hold the array as extracted from its layout (wiring
@@ -115,41 +116,42 @@ model in Icarus, and the flow rows judge the routed collar, which holds no macro
 column says "on the schematic" wherever any block of a bench is schematic. Rows with "3sigma of 50
 samples" are mean minus 3 sigma over signoff's fixed-seed mismatch samples, and "temp=" gives the
 temperature where a row runs its corners at both ends of the range. The two sense rows are
-`sense_ss_cold` and `sense_fs_cold`, the three rows before the last are the sleep mode's, and the
+`sense_ss_cold` and `sense_fs_cold`, the four rows before the last are the sleep mode's, and the
 last row is the array's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Array |
 |---|---|---|---|---|---|---|---|---|
-| Read SNM at 1.4 V, word line at its underdrive level, mean minus 3 sigma, worst corner | at least 70 | 247.23 | mV | sf_hot temp=-20 vdd=1.4, 3sigma of 50 samples | 247.23 | 421.43 | met on the schematic | not in the bench |
-| Write margin (bitline level at which the cell flips) at 1.4 V, mean minus 3 sigma, worst corner | at least 100 | 196.9 | mV | fs_cold temp=85 vdd=1.4, 3sigma of 50 samples | 196.9 | 604.93 | met on the schematic | not in the bench |
-| Read SNM at 1.3 V, mean minus 3 sigma, worst corner | at least 40 | 215.54 | mV | sf_hot temp=-20 vdd=1.3, 3sigma of 50 samples | 215.54 | 394 | met on the schematic (stretch) | not in the bench |
+| Read SNM at 1.4 V, word line at its underdrive level, mean minus 3 sigma, worst corner | at least 70 | 244.73 | mV | sf_hot temp=-20 vdd=1.4, 3sigma of 50 samples | 244.73 | 422.52 | met on the schematic | not in the bench |
+| Write margin (bitline level at which the cell flips) at 1.4 V, mean minus 3 sigma, worst corner | at least 100 | 192.76 | mV | fs_cold temp=85 vdd=1.4, 3sigma of 50 samples | 192.76 | 610 | met on the schematic | not in the bench |
+| Read SNM at 1.3 V, mean minus 3 sigma, worst corner | at least 40 | 213.25 | mV | sf_hot temp=-20 vdd=1.3, 3sigma of 50 samples | 213.25 | 395 | met on the schematic (stretch) | not in the bench |
 | Checkerboard and inverse over all 16 words, bits read back correctly, typical corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | extracted |
 | Checkerboard and inverse over all 16 words, bits read back correctly, every corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | extracted |
 | Critical row and column, extracted, write and read both data values (16 bits x 2) | at least 32 | 32 | bits | tt | 32 | 32 | met on the schematic | extracted |
 | Clock edge to latched data at 1.4 V, slow, -20 C, extracted array | at most 8 | 4.033 | ns | ss_cold | 4.033 | 4.033 | met on the schematic | extracted |
 | Array standby current at 1.95 V, fast, 85 C, word lines low | at most 8 | 0.029894 | uA | ff_hot | 0.029894 | 0.029894 | met on the schematic | extracted |
-| Active power of all blocks with the droop stage, 1.8 V, typical, 25 C, one access per 50 ns | at most 200 | 152.78 | uW | tt | 152.78 | 152.78 | met on the schematic | extracted |
-| Real-number model against transistors, access time error | at most 15 | 5.988 | % | ff_hot | 2.294 | 5.988 | met on the schematic | extracted in the reference |
+| Active power of all blocks with the droop stage, 1.8 V, typical, 25 C, one access per 50 ns | at most 200 | 154.92 | uW | tt | 154.92 | 154.92 | met on the schematic | extracted |
+| Real-number model against transistors, access time error | at most 15 | 5.988 | % | ff_hot | 2.658 | 5.988 | met on the schematic | extracted in the reference |
 | Self-checking bench of the logic around the macro model, failed checks | at most 0 | 0 | count | tt | 0 | 0 | met | model |
 | Logic outputs unknown after reset, in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met | no macro |
 | Worst setup or hold slack of the routed logic at the slow Liberty corner, 5% derate | at least 0 | 0.867 | ns | tt | 0.867 | 0.867 | met | no macro |
 | Worst setup or hold slack of the routed logic at the fast Liberty corner, 5% derate | at least 0 | 0.195 | ns | tt | 0.195 | 0.195 | met | no macro |
 | Violations left by the detailed router of the logic | at most 0 | 0 | count | tt | 0 | 0 | met | no macro |
-| Droop at the chosen code at 85 C less its droop at -20 C, at each corner's process and supply | at least 0 | 41.534 | mV | ss_cold | 41.534 | 57.707 | met on the schematic | not in the bench |
+| Droop at the chosen code at 85 C less its droop at -20 C, at each corner's process and supply | at least 0 | 41.535 | mV | ss_cold | 41.535 | 57.713 | met on the schematic | not in the bench |
 | Sign changes of VWL about its settled level after a 10 uA load step, one overshoot allowed | at most 1 | 1 | count | tt | 1 | 1 | met on the schematic | not in the bench |
-| Static supply current of the droop stage at the chosen code, 1.8 V, typical, 25 C | at most 20 | 14.029 | uA | tt | 14.029 | 14.029 | met on the schematic | not in the bench |
-| Write margin at 1.4 V with VWL held at its lowest level under back-to-back reads, mean minus 3 sigma | at least 100 | 159.39 | mV | fs_cold temp=85, 3sigma of 50 samples | 159.39 | 435.23 | met on the schematic | not in the bench |
-| Lowest VDD - VWL while the host supply falls 0.4 V in 10 ns with reads running | at least 0 | 83.303 | mV | ss_cold temp=85 | 83.303 | 95.492 | met on the schematic | not in the bench |
+| Static supply current of the droop stage at the chosen code, 1.8 V, typical, 25 C | at most 20 | 14.668 | uA | tt | 14.668 | 14.668 | met on the schematic | not in the bench |
+| Write margin at 1.4 V with VWL held at its lowest level under back-to-back reads, mean minus 3 sigma | at least 100 | 169.8 | mV | fs_cold temp=85, 3sigma of 50 samples | 169.8 | 414.12 | met on the schematic | not in the bench |
+| Lowest VDD - VWL while the host supply falls 0.4 V in 10 ns with reads running | at least 0 | 83.746 | mV | ss_cold temp=85 | 83.746 | 95.921 | met on the schematic | not in the bench |
 | Reads that fail (differential under 100 mV or a flipped cell) during the host supply sag | at most 0 | 0 | count | sf_hot temp=-20 | 0 | 0 | met on the schematic | not in the bench |
 | A, D and WEN moving 0.3 ns after the falling edge of a write, bits of three words read back correctly | at least 48 | 48 | bits | tt | 48 | 48 | met on the schematic | extracted |
-| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1269.9 | mV | ss_cold, 3sigma of 50 samples | 1269.9 | 1421.7 | met on the schematic | not in the bench |
-| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 913.16 | mV | fs_cold, 3sigma of 50 samples | 913.16 | 1169.8 | met on the schematic | not in the bench |
+| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1262.9 | mV | ss_cold, 3sigma of 50 samples | 1262.9 | 1418.9 | met on the schematic | not in the bench |
+| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 906.57 | mV | fs_cold, 3sigma of 50 samples | 906.57 | 1167.6 | met on the schematic | not in the bench |
 | Model stage: clock edge to the far end of word line 15 at half swing, 1.4 V, slow, -20 C | at most 2.3 | 1.981 | ns | ss_cold | 1.981 | 1.981 | met on the schematic | not in the bench |
-| Model stage: far word line to SAE at half swing, 1.4 V, slow, -20 C | at most 1 | 0.9348 | ns | ss_cold | 0.9348 | 0.9348 | met on the schematic | not in the bench |
+| Model stage: far word line to SAE at half swing, 1.4 V, slow, -20 C | at most 1 | 0.9346 | ns | ss_cold | 0.9346 | 0.9346 | met on the schematic | not in the bench |
 | Model stage: SAE to Q at half swing, slower data value, 1.4 V, slow, -20 C | at most 1.2 | 1.002 | ns | ss_cold | 1.002 | 1.002 | met on the schematic | not in the bench |
-| Whole macro's supply current with SLEEP high and the clock stopped low, settled transient | at most 3 | 20.892 | uA | ff_hot | 3.3263 | 20.892 | missed on the schematic | extracted |
+| Whole macro's supply current with SLEEP high and the clock stopped low, settled transient | at most 3 | 0.11916 | uA | ff_hot | 0.0027164 | 0.11916 | met on the schematic | extracted |
 | Words kept through sleep, a write and a read in sleep ignored, accesses from the first permitted edge, bits correct | at least 80 | 80 | bits | tt | 80 | 80 | met on the schematic | extracted |
-| Lowest VWL less VDD less the code-11 droop, back-to-back reads from the first permitted edge after SLEEP falls | at least 0 | 13.76 | mV | ss_cold | 13.76 | 109.5 | met on the schematic | not in the bench |
+| Lowest VWL less VDD less the code-11 droop, back-to-back reads from the first permitted edge after SLEEP falls | at least 0 | 20.639 | mV | ss_cold | 20.639 | 113.09 | met on the schematic | not in the bench |
+| Highest VDD - VWL from the end of a 1 us supply ramp until the droop stage's bias is up, SLEEP low | at most 10 | 0.075267 | mV | ss_cold | 0.027156 | 0.075267 | met on the schematic | not in the bench |
 | Bitline differential of the far cell 0.3 ns after word line 15 reaches half its level | at least 60 | 554.56 | mV | ss_cold | 554.56 | 1920.5 | met | extracted |
 
 ## Running it
@@ -178,8 +180,9 @@ pytest, draw the array, and then run `signoff run` on each configuration in `sig
 side by side. Each configuration's log ends with its verdict, and its whole results table is
 written to `build/signoff/NAME/spec/table.md`. `.ci/run` installs what the project uses (make,
 patch, a Python venv with `tests/requirements.txt`), checks for the tools above and runs
-`make test`. It took 20 min 51 s of wall time and 146 CPU-min on 8 cores in the run named under
-Results, under the 200 CPU-min that keep a 2-core machine within CI's 120 min.
+`make test`. It took 32 min 14 s of wall time and 198 CPU-min on 8 cores in the run named under
+Results, with other jobs on the machine, just under the 200 CPU-min that keep a 2-core machine
+within CI's 120 min.
 
 ```
 .ci/run
@@ -188,9 +191,9 @@ Results, under the 200 CPU-min that keep a 2-core machine within CI's 120 min.
 ## Trim code
 
 The macro runs at TRIM1 = 1, TRIM0 = 0 (code 10) at every corner. With the cell as drawn, both
-margin rows hold at all four codes at their worst points. At code 10 the read SNM keeps 247.2 mV
-against its 70 mV limit and the write margin 196.9 mV against 100 mV (`doc/assist_notes.rst`,
-`doc/margins_trim.png`).
+margin rows hold at all four codes at their worst points. At code 10 the read SNM keeps 244.7 mV
+against its 70 mV limit and the write margin 192.8 mV against 100 mV in the CI run of 2c4cf62
+(`doc/assist_notes.rst`, `doc/margins_trim.png`).
 
 ## Other make targets
 
