@@ -85,9 +85,11 @@ generate:
 	$(PYTHON) netlist/generate.py
 	$(PYTHON) bench/generate.py
 
-# ARRAY LAYOUT (build/layout/sram_array.gds), DRAWN WITH KLAYOUT'S PYTHON MODULE
+# DRAWN BLOCKS (build/layout/*.gds), EACH BY ITS OWN SCRIPT WITH KLAYOUT'S PYTHON MODULE
+LAYOUT_SCRIPTS := sram_array precharge write_driver sense_amp wl_droop
 layout:
-	$(PYTHON_EXE) layout/sram_array.py
+	@for script in $(LAYOUT_SCRIPTS); do echo "$(PYTHON_EXE) layout/$$script.py"; \
+		$(PYTHON_EXE) layout/$$script.py || exit 1; done
 
 # PICTURES OF THE ARRAY AND ONE CELL FOR doc/
 pictures: layout

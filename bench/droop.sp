@@ -38,6 +38,8 @@ alter Vtrim0 dc=0
 op
 let droop10_mv = 1000*(v(vdd) - v(vwl))
 let droop_mv = droop10_mv
+let rest = v(vwl)
+set rest_level = "$&rest"
 let supply_ua = -1e6*i(Vdd)
 echo "droop10_mv = $&droop10_mv"
 echo "droop_mv = $&droop_mv"
@@ -50,10 +52,11 @@ alter Vtrim0 dc=0
 
 * LOAD STEP AT THE CHOSEN CODE
 * Ringing is counted as the sign changes of the error about the settled level, with 1 mV of
-* hysteresis, from the release of the load. One overshoot is one change.
+* hysteresis, from the release of the load. One overshoot is one change. The settled level is the
+* operating point: at ss and -20 C VWL still moves 400 ns after the release.
 tran 0.1n 600n
 linearize v(vwl)
-let settled = v(vwl)[length(v(vwl)) - 1]
+let settled = $rest_level
 meas tran loaded find v(vwl) at=220n
 meas tran lowest min v(vwl) from=20n to=220n
 meas tran highest max v(vwl) from=221n to=600n

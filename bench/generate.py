@@ -566,23 +566,6 @@ class IdleStimulus(Stimulus):
         return [(0.0, 0), (IDLE_SLEEP_RISE_NS, 0), (IDLE_SLEEP_RISE_NS + EDGE_NS, 1)]
 
 
-def supply_devices(instance, block):
-    """Drain-current vectors of the devices of a block whose source is on VDD. The block's supply
-    is their sum, so a drain on VDD or an NMOS source on VDD, which the sum would miss, stops the
-    generator."""
-    vectors = []
-    for line in (HERE.parent / "netlist" / f"{block}.spice").read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].startswith("X"):
-            continue
-        name, drain, source, model = words[0].lower(), words[1], words[3], words[5]
-        if not model.startswith("sky130_fd_pr__") or drain == "VDD" or (source == "VDD" and "pfet" not in model):
-            raise ValueError(f"{block}: {name} cannot be metered by its drain current")
-        if source == "VDD":
-            vectors.append(f"@m.{instance}.{name}.m{model}[id]")
-    return vectors
-
-
 def stored_states():
     """Checkerboard in the cells, the dummy row low and every Q latch low. The array is extracted,
     and signoff renames cell nets only under a top-level instance, so these take the layout's labels."""
@@ -606,7 +589,6 @@ def latch_pairs():
 
 def sleep_current():
     stimulus = IdleStimulus()
-    droop = supply_devices("xdut.xdroop", "wl_droop")
     latches = latch_pairs()
     lines = ["sram16x16 sleep_current: whole macro with the clock stopped low, in standby and then in sleep",
              HEADER.strip(), ".csparam supply={vdd}"] + macro_params()
@@ -616,14 +598,7 @@ def sleep_current():
     lines += ["", ".options klu", f".tran 1n {IDLE_END_NS}n 0 {IDLE_MAX_STEP_NS}n", "", ".control",
               "set num_threads=1", "save i(vdd) v(xdut.vwl) v(xdut.vddp) " + " ".join(f"i({name})" for name in sources)]
     lines += [f"save v({first}) v({second})" for first, second in latches]
-    lines += [f"save {vector}" for vector in droop]
-    lines += ["run", "", "* DROOP STAGE IN STANDBY, FROM THE DRAIN CURRENTS OF ITS PMOS ON VDD",
-              "* ngspice gives a conducting PMOS a positive [id]. This sum matched the supply of the stage alone",
-              "* within 0.01% at tt and ff_hot. At the nA of sleep the junction currents in [id] make such sums",
-              "* unreliable, so none is taken there.",
-              "let droop_supply = 0 * i(vdd)"]
-    lines += [f"let droop_supply = droop_supply + {vector}" for vector in droop]
-    lines += ["", "* THE MACRO DRAWS FROM VDD AND FROM EVERY INPUT PIN", "let pins = 0 * i(vdd)"]
+    lines += ["run", "", "* THE MACRO DRAWS FROM VDD AND FROM EVERY INPUT PIN", "let pins = 0 * i(vdd)"]
     lines += [f"let pins = pins + i({name})" for name in sources]
     lines += ["let macro = i(vdd) + pins"]
     for phase, ((early_from, early_to), (late_from, late_to)) in IDLE_WINDOWS.items():
@@ -635,9 +610,6 @@ def sleep_current():
                   f"let {phase}_early_ua = -supply_early * 1e6",
                   f"let {phase}_late_ua = -supply_late * 1e6",
                   f"let {phase}_drift_pct = abs({phase}_late_ua - {phase}_early_ua) / {phase}_late_ua * 100"]
-        if phase == "standby":
-            lines += [f"meas tran droop_late avg droop_supply from={late_from}n to={late_to}n",
-                      "let standby_droop_ua = droop_late * 1e6"]
     lines += ["", f"meas tran vwl_sleep find v(xdut.vwl) at={IDLE_END_NS}n",
               f"meas tran vddp_sleep find v(xdut.vddp) at={IDLE_END_NS}n",
               "let vwl_sleep_mv = vwl_sleep * 1000", "let vddp_sleep_mv = vddp_sleep * 1000", "",
@@ -645,7 +617,7 @@ def sleep_current():
               "let half = supply / 2", "let undecided_latches = 0"]
     lines += [f"let undecided_latches = undecided_latches + (vecmin(abs(v({first}) - v({second}))) lt half)"
               for first, second in latches]
-    lines += ["", "print standby_early_ua standby_late_ua standby_drift_pct standby_droop_ua standby_pins_ua",
+    lines += ["", "print standby_early_ua standby_late_ua standby_drift_pct standby_pins_ua",
               "print sleep_early_ua sleep_late_ua sleep_drift_pct sleep_pins_ua",
               "print vwl_sleep_mv vddp_sleep_mv undecided_latches"]
     settled = {"standby": f"(standby_drift_pct lt {IDLE_DRIFT_PCT})", "sleep": "(sleep_late_ua lt sleep_early_ua)"}

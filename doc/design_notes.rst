@@ -413,3 +413,93 @@ with ``reset``, which drops what ``alter`` set. So the QB side ran with no holdi
 its resting level, and only the Q side measured the write with VWL held low. Found while tracing
 the stall above. Fix: after ``reset`` the deck sets the copy of VWL again, at its held level, so
 both sides run with VWL held at its lowest level.
+
+Droop stage rang back after a load let go, and the macro's droop bench hid it
+-----------------------------------------------------------------------------
+
+The first run of ``droop_step`` on the drawn stage counted two sign changes at ss_cold against
+the limit of one: after a 10 uA load let go, VWL overshot by 15.5 mV and then fell 3.0 mV under
+its level some 230 ns later. The schematic stage did the same. The macro's ``droop`` bench counted
+one, because it took the settled level from its last sample, 400 ns after the release, while VWL
+was still moving. VWL followed ``ref``, and ``ref`` and the replica's gate moved with it: the
+followers' gate capacitance couples each step of VWL onto the replica's gate, a node that only
+one unit's current holds, which then recovered over about a microsecond at ss and -20 C. Fewer pass units
+(six), a wider mirror diode (2.0 and 1.5 um) and a second pull-down unit each left two sign
+changes at ss_cold. Fix: a 0.5 pF PMOS capacitor (8/8 um) from the replica's gate to VDD, so the
+kick on it is much smaller, and the ``droop`` bench takes the settled level from the operating
+point. On the schematic the overshoot fell to 3.1 mV and the count to one at ss_cold and none at
+tt and ff_hot.
+
+Drawn followers sat in another model bin
+----------------------------------------
+
+The first extraction of the drawn stage drooped 27 to 31 mV more than the schematic at every
+corner (131 against 104 mV at ss_cold). The two followers of 26/0.5 um were drawn as 2.0 um
+fingers, and the kit's models are binned by finger width: a single 26 um device and thirteen
+fingers of 2.0 um are different devices to them. The schematic of 26 um had hidden an offset of
+VWL some 25 mV below ``ref``. Fix: each follower is seven fingers of 2.0/0.5 um in the netlist as
+in the layout (``m=7``), at the replica diode's finger width and near its current density. VWL
+then sits within 2 mV of ``ref``, and the droop at code 10 is 106 mV at ss_cold.
+
+Drawn offset of the first sense-amplifier layout
+------------------------------------------------
+
+The first extracted amplifier had 3.5 mV of offset at zero mismatch and a 50-sample mean of 4.65
+mV, against the 5 mV limit of its mean row. The cross-coupling links were not alike: the s arm ran
+0.42 um over the tail, the sb arm under the PMOS supply diffusion and near the n-well edge, and
+the two gate lines had different outlines. Fix: the n-well edge moved above both links, the tail
+and supply li end short of the links, each link runs 0.8 um from its row of devices (0.5 um left
+1.31 mV), both gate lines have the same outline and the reset route mirrors the set route. The
+drawn offset is then 0.81 mV at ss_cold and 0.69 mV at fs_cold (a one-off run of the offset deck
+with ten halvings and no mismatch).
+
+Write-driver bench wrote half the ones with the word line early
+----------------------------------------------------------------
+
+In the first ``write_driver`` deck word line 15 rose 0.8 ns before WREN. The cells read onto the
+floating bitlines in that time and ran the lines they pull low to VSS before the driver switched
+on, and 8 of the 16 writes of a 1 ended with q stuck near 0.27 V while ``fall_ns`` still read
+0.46 ns. Only the deck's check of every cell's end state caught it. In the macro WLEN and WREN
+leave the control's gates together, so the deck now raises the word line 0.06 ns ahead of WREN as
+the macro does, and all 32 cells are written. The lead at which a write starts to fail was not
+searched for.
+
+Rules met while drawing the periphery
+-------------------------------------
+
+Magic's full rules want 0.235 um from a poly contact to P diffusion where the kit's KLayout deck
+asks 0.19 um, tap contacts need their 0.12 um enclosure along the tap, and the implants of
+neighbouring islands must not leave gaps under 0.38 um. Each block's script follows these, and
+the sense amplifier's row heights come from the first one.
+
+SAE to Q slowed by the drawn amplifier's wiring
+-----------------------------------------------
+
+With the first drawn sense amplifier in every macro deck, ``stage_sae_q`` read 1.251 ns at
+ss_cold against its limit of 1.2 ns (1.002 ns on the schematic). Dropping the extracted wiring
+capacitors net by net in a copy of the stage deck traced it to the set and reset gates and the
+output latch: their minimum series PMOS drove 1.2 to 1.7 fF of wire each on set, reset, qi and
+qn, which the schematic did not have. The Q buffer drawn as fingers added about 0.04 ns. Fix: the
+set and reset gates' series PMOS are 1.68/0.15 um and the output latch's 2.52/0.18 um, twice as
+wide. The row then read 1.065 ns at ss_cold (``signoff sim`` of the model bench on the redrawn
+amplifier), and the offset rows and the planted layout fault were unchanged.
+
+A short sleep woke with the bias-ready flag still up
+----------------------------------------------------
+
+With the drawn blocks in the macro, ``sleep_function`` read 72 of 80 bits at ss_cold: the write
+at the first permitted edge after wake did not reach the cells. VWL sat at 0.31 V at that edge.
+The sleep in the deck lasts 160 ns, and in that time the one bias unit that pulls the ready flag
+up had charged the flag's drawn node only to 0.73 V, half the supply. So at wake the flag still
+read as ready, the bypass stayed off, and VWL, held at VSS in sleep, climbed through the loop for
+45 ns after SLP fell. On the schematic the node was light enough to reset in time. Fix: a
+0.42/0.3 um PMOS, gated by the inverted SLP, clears the flag within a few nanoseconds of sleep, so
+every wake-up starts with the bypass on.
+
+sleep_current metered the droop stage by device name
+----------------------------------------------------
+
+The deck summed the drain currents of the droop stage's PMOS on VDD to print the stage's share of
+the standby current. In the extracted stage the devices are renumbered, so every run of the deck
+stopped on an unknown vector. Fix: the deck meters the whole macro only, and the stage's own
+standby current is the droop bench's ``supply_ua`` at each corner.

@@ -6,7 +6,7 @@ through it from single-device operating points and hand calculation. A second re
 added the cases C1 to C3. A review of the first cut as built added E1 to E3, and a review of the
 plan for the drawn array, the model and the logic added D1 to D5, and a review of the drawn array,
 the model, the logic and the datasheet as built added F1 to F10. A review of the plan for the sleep
-mode added S1 and S2. The table keeps each fault found,
+mode and the drawn periphery added S1 to S4. The table keeps each fault found,
 the fix taken and what covers it now. Where the cover is a pending row, the fault is not yet shown
 closed.
 
@@ -278,3 +278,25 @@ closed.
      - Rows ``wake_vwl`` (120 back-to-back reads from the first permitted edge, from the sleep
        state, at every corner), ``power_up_vwl`` (a 1 us supply ramp, at every corner) and
        ``sleep_function`` (the macro at every corner), and tWAKE in the datasheet.
+   * - S3
+     - The sense offset is signed and found on one data value, so a drawn asymmetry that favours
+       one value hides under the limit while the other value needs more. The precharge and
+       write-driver rows named BL only, so one half of each mirrored pair was never exercised.
+     - hides a failure
+     - The amplifier's pairs are drawn mirror-symmetric about the column's centre line with dummy
+       poly and SAE on the axis. Its offset rows take the differential that reads a 1 and the one
+       that reads a 0 (the negated offset) from 50 samples, each as mean plus 3 sigma, which
+       together give \|mean\| plus 3 sigma, and two rows on their means. The precharge and
+       write-driver benches drive both data values.
+     - Rows ``offset_read1``, ``offset_read0``, ``offset_mean_read1`` and ``offset_mean_read0`` of
+       ``signoff/sense_amp.toml``, ``precharge_balance`` and ``precharge_level`` of
+       ``signoff/precharge.toml``, ``write_driver_fall`` of ``signoff/write_driver.toml``, on the
+       extracted blocks.
+   * - S4
+     - Once ``sense_amp`` is extracted in every macro deck, the nets that the sense deck bisects on
+       and that the sense and model decks set with ``.ic`` are renamed, and ngspice ignores an
+       ``.ic`` on a missing node with only a warning.
+     - blocks the sense and model rows
+     - The layout labels ``s``, ``sb``, ``qi`` and ``qn`` in the top cell.
+     - ``tests/test_sense_amp_layout.py`` (the extracted subcircuit holds the four nets), and the
+       sense and model rows met with the amplifier extracted.

@@ -46,8 +46,9 @@ Wake-up
 VWL has only its capacitor until the droop stage's bias is up, and back-to-back reads would pull
 it down by 12 to 20 mV each. The stage therefore holds VWL at VDD through its bypass, the state of
 code 00, until a bias-ready detector trips: two sink units on the bias node against one source
-unit, so the flag rises once the bias carries half its settled current. The detector sees the same
-bias at VSS after power-up, so the hold works there too.
+unit, so the flag rises once the bias carries half its settled current. A clamp clears the flag
+within a few nanoseconds of SLP rising, so even a short sleep wakes with the bypass on. The
+detector sees the same bias at VSS after power-up, so the hold works there too.
 
 The sequence after SLEEP falls:
 

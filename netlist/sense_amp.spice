@@ -13,24 +13,24 @@ XMN4 saeb SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 
 XMP5 saeb SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ twice the NMOS for even edges
 XMN5 set saeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ set gate (NOR of saeb and sb), minimum: it drives one latch input
 XMN6 set sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ as XMN5; its gate is a small load on sb
-XMP6 set saeb x1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ series pair at twice the NMOS
-XMP7 x1 sb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ as XMP6
+XMP6 set saeb x1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94  $ series pair at four times the NMOS: the drawn set node carries 1.4 fF of wire
+XMP7 x1 sb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94  $ as XMP6
 XMN7 reset saeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ reset gate, as the set gate
 XMN8 reset s VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ as XMN7; its gate is a small load on s
-XMP8 reset saeb x2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ series pair at twice the NMOS
-XMP9 x2 s VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ as XMP8
+XMP8 reset saeb x2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94  $ as XMP6
+XMP9 x2 s VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94  $ as XMP6
 * OUTPUT LATCH
 * The latch and the buffer hold Q through sleep on VDD, so their PMOS are 0.18 um long: an off
 * device leaks about 2.4 nA a micron at ff and 85 C there, against 49 nA at 0.15 um, and drives
 * 0.68 times the current at ss and -20 C.
 XMN9 qi reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ output latch of two NOR gates, minimum: it drives only the buffer
 XMN10 qi qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ as XMN9
-XMP10 x3 reset VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1  $ series pair; 0.18 um long, so it leaks little in sleep, and wider for the same drive. On VDD, so x3 sits at VDD while the latch holds
-XMP11 qi qn x3 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1  $ as XMP10; nearest the output, since qn comes last
+XMP10 x3 reset VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 as=0.7308 ad=0.7308 ps=5.62 pd=5.62  $ series pair; 0.18 um long, so it leaks little in sleep, and wide enough for qn's 1.8 fF of drawn wire. On VDD, so x3 sits at VDD while the latch holds
+XMP11 qi qn x3 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 as=0.7308 ad=0.7308 ps=5.62 pd=5.62  $ as XMP10; nearest the output, since qn comes last
 XMN11 qn set VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ as XMN9
 XMN12 qn qi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ as XMN9
-XMP12 x4 set VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1  $ as XMP10
-XMP13 qn qi x4 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1  $ as XMP11
+XMP12 x4 set VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 as=0.7308 ad=0.7308 ps=5.62 pd=5.62  $ as XMP10
+XMP13 qn qi x4 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 as=0.7308 ad=0.7308 ps=5.62 pd=5.62  $ as XMP11
 * OUTPUT BUFFER
 XMN13 Q qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ 10 fF pin load in 0.3 ns at ss, -20 C
 XMP14 Q qn VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 as=0.7308 ad=0.7308 ps=5.62 pd=5.62  $ 0.18 um long like the latch, and wider for the same drive

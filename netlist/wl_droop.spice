@@ -70,8 +70,9 @@ XMNfollow13 mirror bias VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=8 as=0.29 ad=0.2
 XMNfollow14 mirror bias VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ unit
 XMNfollow15 mirror bias VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ unit
 XMNfollow16 mirror bias VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ unit
-XMPfollow1 mirror gate VWL VDD sky130_fd_pr__pfet_01v8 w=26 l=0.5 as=7.54 ad=7.54 ps=52.58 pd=52.58  $ 52 um against the 2 um replica: VWL within a few mV of ref
-XMPfollow2 mirror gate VWL VDD sky130_fd_pr__pfet_01v8 w=26 l=0.5 as=7.54 ad=7.54 ps=52.58 pd=52.58  $ unit
+XMPfollow1 mirror gate VWL VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 m=7 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ 2.0 um fingers like the replica, at its current density: VWL within 2 mV of ref
+XMPfollow2 mirror gate VWL VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 m=7 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ unit
+XMPgate_cap VDD gate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ 0.5 pF to VDD: the followers' gate capacitance kicks the replica's gate when a load lets go, and it rang back at ss and -20 C
 XMPmirror mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ small: little load on the mirror node
 XMPpass1 VWL mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ eight mirror units: a loop gain of eight overshoots once at every corner
 XMPpass2 VWL mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ unit
@@ -88,6 +89,7 @@ XMPpass8 VWL mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 as=0.29 ad=0.29 
 * taken as up once two sink units carry more than the one source unit, at half the settled
 * current. Code 00 keeps the bypass on.
 XMPready ready_n VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ a bias unit, on in sleep too, so ready_n is never floating
+XMPready_off ready_n slp_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ clears the flag within a few ns of sleep: the unit alone took over 150 ns at ss and -20 C, so a short sleep woke with the flag still up and the bypass off
 XMNready1 ready_n bias VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ two sink units against the source unit
 XMNready2 ready_n bias VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ unit
 XMNkeep1 keep code00 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ NOR of code 00 and ready_n: the droop may act

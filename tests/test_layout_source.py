@@ -1,11 +1,12 @@
-"""The array layout is drawn from the script's own boxes: it reads no layout file, so no kit cell
-can enter it. Stands in for signoff's original check, which runs on kind cells only."""
+"""Each drawn block is drawn from its script's own boxes: no script reads a layout file, so no kit
+cell can enter a block. Stands in for signoff's original check, which runs on kind cells only."""
 import ast
 from pathlib import Path
 
 import pytest
 
-SCRIPT = Path(__file__).resolve().parent.parent / "layout" / "sram_array.py"
+LAYOUT = Path(__file__).resolve().parent.parent / "layout"
+SCRIPTS = ["sram_array", "precharge", "write_driver", "sense_amp", "wl_droop"]
 
 
 def calls(source):
@@ -22,9 +23,11 @@ def reads_layout(source):
     return bool(calls(source) & {"read", "read_layout", "load", "copy_tree", "Library", "library_by_name"})
 
 
-def test_array_script_reads_no_layout():
-    assert SCRIPT.exists()
-    assert not reads_layout(SCRIPT.read_text())
+@pytest.mark.parametrize("name", SCRIPTS)
+def test_block_script_reads_no_layout(name):
+    script = LAYOUT / f"{name}.py"
+    assert script.exists()
+    assert not reads_layout(script.read_text())
 
 
 @pytest.mark.parametrize("line", ['layout.read("nokit_cell.gds")', 'db.Layout().read(path)',
