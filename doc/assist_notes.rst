@@ -17,9 +17,13 @@ sits on VSS:
   10 and 11 give about 0.18, 0.29 and 0.42 of the overdrive.
 - Code 00 turns on an 80/0.3 um bypass PMOS from VDD to VWL.
 
-A replica PMOS diode (2/0.5 um) turns the reference into a gate voltage, and two followers of
-26/0.5 um, 26 times its width together, copy it onto VWL. The followers' drains meet 16 sink units and a mirror diode, and eight mirror units
-hand the diode's current to VWL. A dip of VWL turns the followers down and the pass devices up.
+A replica PMOS diode (2/0.5 um) turns the reference into a gate voltage, and two followers copy
+it onto VWL. Each follower is seven fingers of 2.0/0.5 um, the replica's finger width, near its
+current density, so VWL sits within 2 mV of the reference. The followers' drains meet 16 sink
+units and a mirror diode, and eight mirror units hand the diode's current to VWL. A dip of VWL
+turns the followers down and the pass devices up. A 0.5 pF PMOS capacitor (8/8 um) holds the
+replica's gate against the followers' gate capacitance, which otherwise kicked it when a load let
+go and made VWL ring back at ss and -20 C (``doc/design_notes.rst``).
 The bias is a PMOS with its gate on VSS while awake, so the stage has no start-up state to escape.
 In sleep those gates go to VDD, the bias node and VWL are held at VSS, and the bypass holds VWL at
 VDD after wake-up until a bias-ready detector trips (``doc/sleep_notes.rst``).

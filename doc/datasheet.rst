@@ -92,7 +92,7 @@ the write drivers and the replica timing lose their supply behind a header, the 
 is off and VWL is held at VSS, and every word line is held low. SLEEP may change only while CLK is
 low and CEN is high, at least 5 ns before the next rising edge, and is held for at least one cycle.
 The first access may come tWAKE after SLEEP falls. VWL is then held at VDD, the state of code 00,
-until the droop stage's bias is up, 0.35 to 1.53 us later, and it then settles onto the code-10
+until the droop stage's bias is up, 0.39 to 1.74 us later, and it then settles onto the code-10
 level. Accesses run normally through that time, and the same hold covers power-up
 (``doc/sleep_notes.rst``).
 
@@ -129,7 +129,7 @@ tSU               setup of CEN, WEN, A, D before CLK    -0.05 ns   -0.05 ns   ti
 tH                hold of CEN, WEN, A, D after CLK      0.275 ns   0.15 ns    timing notes
 tCKH (measured)   shortest CLK high phase that writes   1.225 ns   0.425 ns   timing notes
 tCKH              CLK high phase, specified minimum     4 ns       4 ns       timing notes
-tACC              CLK to Q, far word and column         4.03 ns    1.34 ns    access row, model bench
+tACC              CLK to Q, far word and column         4.43 ns    1.45 ns    access row, model bench
 tCYC              cycle time as verified                20 ns      20 ns      pattern row
 tSLS              SLEEP change before a rising edge     5 ns       5 ns       sleep_function row
 tWAKE             SLEEP falling to the first access     45 ns      45 ns      sleep_function and
@@ -140,8 +140,10 @@ ss_cold is ss, 1.4 V, -20 C and ff_hot is ff, 1.95 V, 85 C. A negative setup tim
 input may still change after the rising edge. Setup and hold were measured for each input (CEN,
 WEN, each address bit, D0 and D15) going to each level, and every class has the same worst figures,
 set by an input falling into the window. The inputs may change again from 0.3 ns after the falling
-edge (the ``early_inputs`` row). tACC at ss_cold is the ``access_time`` row on the extracted array,
-and at ff_hot the macro reference of the model bench (``doc/model_notes.rst``). Every corner wrote
+edge (the ``early_inputs`` row). tACC at ss_cold is the ``access_time`` row on the extracted blocks,
+and at ff_hot the macro reference of the model bench (``doc/model_notes.rst``), both in the CI run
+of 49f3d66. Setup, hold and the measured high phase come from ``make timing-char`` before the
+periphery was drawn, and were not measured again. Every corner wrote
 and read the checkerboard pattern at a 20 ns cycle with a 10 ns high phase, and shorter cycles are
 not characterised. The specified minimum high phase is larger than the measured one, because at
 the measured one the cell is written from the floating bitline (``doc/timing_notes.rst``).
@@ -162,14 +164,15 @@ Corner    Standby,     Droop stage   Sleep,
 ========= ============ ============= ============
 tt        14.70        14.67         0.005
 ss_cold   3.48         3.48          0.003
-ff_hot    27.08        21.70         0.12
+ff_hot    27.13        21.69         0.17
 sf_hot    4.42         4.34          0.02
 fs_cold   4.79         4.78          0.003
 ========= ============ ============= ============
 
 These come from the ``sleep_current`` bench (``bench/sleep_current.sp``, a settled transient of
 the whole macro with every cell and output latch set, standby averaged over 400 to 600 ns and sleep
-over 2.6 to 3.6 us) in the CI run on a clean clone of commit 2c4cf62, 2026-12-26. The sleep figure
+over 2.6 to 3.6 us) in the CI run on a clean clone of commit 49f3d66, 2026-12-26, the droop stage's
+column from the ``droop`` bench in the same run. The sleep figure
 includes the current into every input pin. The active power at 1.8 V, tt, 25 C and one access per
 50 ns is the ``active_power`` row below.
 
@@ -180,19 +183,47 @@ Views
 View                         Delivered
 ============================ ============================================================
 Transistor netlist (SPICE)   ``netlist/``, one block a file, the top level ``sram16x16``
-GDS                          the bit-cell array only (``layout/sram_array.py``, ``make layout``)
-Extracted netlist            of the array only, with wiring capacitance
+GDS                          the bit-cell array, the precharge, the write driver, the sense
+                             amplifier and the droop stage, each by its own script under
+                             ``layout/`` (``make layout``); no assembled macro yet
+Extracted netlist            of each drawn block, with wiring capacitance
 Real-number model            ``model/sram16x16.sv`` with a parameter file for each corner
 LEF abstract                 not yet
 Liberty timing model         not yet
 ============================ ============================================================
 
+Drawn blocks
+~~~~~~~~~~~~
+
+================ ===================== ================================================
+Block            Size (um)             Wiring capacitance of its main nets (fF)
+================ ===================== ================================================
+precharge        5.80 x 3.50           BL 0.75, BLB 0.75, PCHB 2.12
+write_driver     5.80 x 6.12           BL 0.97, BLB 1.04, WREN 1.93, D 1.07
+sense_amp        5.80 x 16.25          s 2.69, sb 2.70, SAE 3.09, qn 1.80, Q 0.91
+wl_droop         167.9 x 22.22         VWL 300.9, bias 28.4, replica gate 25.9
+sram_array       101.4 x 26.4          WL15 24.0, DWL 27.9, BL15 4.8, BLB15 4.9
+================ ===================== ================================================
+
+The capacitances are the sums of each net's wiring capacitors in signoff's extraction of the
+block, in the CI run of 49f3d66. The strip's cells are 5.80 um wide, the column pitch, and stack above the
+array's top edge.
+
+.. image:: column_strip.png
+
+Two columns of the strip above rows 14 and 15 of the array: the precharge, the write driver and
+the sense amplifier, the second column mirrored.
+
+.. image:: wl_droop.png
+
+The droop stage, with its decoupling capacitor on the right.
+
 Known limitations
 -----------------
 
-- Only the bit-cell array is drawn. The droop stage, row decoder, precharge, write drivers, sense
-  amplifiers, replica timing and control are schematics with estimated wire loads, and the macro
-  has no layout of its own, so no area, LEF or Liberty is given yet.
+- The array, the column strip and the droop stage are drawn and simulated as extracted. The row
+  decoder, replica timing, control and ``power_gate`` are schematics without wiring capacitance,
+  and the macro has no layout of its own, so no area, LEF or Liberty is given yet.
 - The cycle time is verified only at 20 ns, with a 10 ns clock-high phase.
 - Q is characterised into 10 fF, with inputs driven through 200 ohm with 0.2 ns edges.
 - Items open in ``signoff/pending``: nothing compares the drawn array with the kit's cells by
@@ -204,7 +235,8 @@ Specification
 -------------
 
 Every row of the specification and every row of our own, from the CI run on a clean clone of
-commit 2c4cf62 (2026-12-26, ``.ci/run``, SIGNOFF PASS for the macro and for the array). Where gives
+commit 49f3d66 (2026-12-26, ``.ci/run``, SIGNOFF OPEN for the macro with every row met and two
+planted faults open, SIGNOFF PASS for the array and the four drawn blocks). Where gives
 the corner of the worst figure (the first of the row's corners where figures tie, and tt for the
 logic and flow rows, which no transistor corner bears on), and "3sigma of 50 samples" is mean
 minus 3 sigma over fixed-seed mismatch samples. The read SNM row at 1.3 V is a stretch row and
@@ -221,17 +253,17 @@ gates nothing.
      - Source
    * - Read SNM at 1.4 V, word line at its underdrive level, mean minus 3 sigma, worst corner
      - at least 70 mV
-     - 244.73 mV
+     - 246.9 mV
      - sf_hot temp=-20 vdd=1.4, 3sigma of 50 samples
      - transistors, schematic
    * - Write margin (bitline level at which the cell flips) at 1.4 V, mean minus 3 sigma, worst corner
      - at least 100 mV
-     - 192.76 mV
+     - 191.25 mV
      - fs_cold temp=85 vdd=1.4, 3sigma of 50 samples
      - transistors, schematic
    * - Read SNM at 1.3 V, mean minus 3 sigma, worst corner (stretch)
      - at least 40 mV
-     - 213.25 mV
+     - 215.12 mV
      - sf_hot temp=-20 vdd=1.3, 3sigma of 50 samples
      - transistors, schematic
    * - Checkerboard and inverse over all 16 words, bits read back correctly, typical corner
@@ -251,7 +283,7 @@ gates nothing.
      - transistors, extracted array
    * - Clock edge to latched data at 1.4 V, slow, -20 C, extracted array
      - at most 8 ns
-     - 4.033 ns
+     - 4.433 ns
      - ss_cold
      - transistors, extracted array
    * - Array standby current at 1.95 V, fast, 85 C, word lines low
@@ -261,13 +293,13 @@ gates nothing.
      - transistors, extracted array
    * - Active power of all blocks with the droop stage, 1.8 V, typical, 25 C, one access per 50 ns
      - at most 200 uW
-     - 154.92 uW
+     - 175.13 uW
      - tt
      - transistors, extracted array
    * - Real-number model against transistors, access time error
      - at most 15 %
-     - 5.988 %
-     - ff_hot
+     - 8.172 %
+     - tt
      - model against transistors (extracted array)
    * - Self-checking bench of the logic around the macro model, failed checks
      - at most 0 count
@@ -296,7 +328,7 @@ gates nothing.
      - collar (Icarus or routed)
    * - Droop at the chosen code at 85 C less its droop at -20 C, at each corner's process and supply
      - at least 0 mV
-     - 41.535 mV
+     - 36.239 mV
      - ss_cold
      - transistors, schematic
    * - Sign changes of VWL about its settled level after a 10 uA load step, one overshoot allowed
@@ -311,13 +343,13 @@ gates nothing.
      - transistors, schematic
    * - Write margin at 1.4 V with VWL held at its lowest level under back-to-back reads, mean minus 3 sigma
      - at least 100 mV
-     - 169.8 mV
+     - 166.6 mV
      - fs_cold temp=85, 3sigma of 50 samples
      - transistors, schematic
    * - Lowest VDD - VWL while the host supply falls 0.4 V in 10 ns with reads running
      - at least 0 mV
-     - 83.746 mV
-     - ss_cold temp=85
+     - 129.96 mV
+     - sf_hot temp=-20
      - transistors, schematic
    * - Reads that fail (differential under 100 mV or a flipped cell) during the host supply sag
      - at most 0 count
@@ -331,32 +363,32 @@ gates nothing.
      - transistors, extracted array
    * - Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma
      - at least 0 mV
-     - 1262.9 mV
+     - 1128.6 mV
      - ss_cold, 3sigma of 50 samples
      - transistors, schematic
    * - Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma
      - at least 0 mV
-     - 906.57 mV
+     - 778.25 mV
      - fs_cold, 3sigma of 50 samples
      - transistors, schematic
    * - Model stage: clock edge to the far end of word line 15 at half swing, 1.4 V, slow, -20 C
      - at most 2.3 ns
-     - 1.981 ns
+     - 2.1865 ns
      - ss_cold
      - model, from schematic blocks
    * - Model stage: far word line to SAE at half swing, 1.4 V, slow, -20 C
      - at most 1 ns
-     - 0.9346 ns
+     - 0.9556 ns
      - ss_cold
      - model, from schematic blocks
    * - Model stage: SAE to Q at half swing, slower data value, 1.4 V, slow, -20 C
      - at most 1.2 ns
-     - 1.002 ns
+     - 1.0652 ns
      - ss_cold
      - model, from schematic blocks
    * - Whole macro's supply current with SLEEP high and the clock stopped low, settled transient
      - at most 3 uA
-     - 0.11916 uA
+     - 0.16561 uA
      - ff_hot
      - transistors, extracted array
    * - Words kept through sleep, a write and a read in sleep ignored, accesses from the first permitted edge, bits correct
@@ -366,12 +398,12 @@ gates nothing.
      - transistors, extracted array
    * - Lowest VWL less VDD less the code-11 droop, back-to-back reads from the first permitted edge after SLEEP falls
      - at least 0 mV
-     - 20.639 mV
-     - ss_cold
+     - 63.13 mV
+     - fs_cold
      - transistors, schematic
    * - Highest VDD - VWL from the end of a 1 us supply ramp until the droop stage's bias is up, SLEEP low
      - at most 10 mV
-     - 0.075267 mV
+     - 0.093155 mV
      - ss_cold
      - transistors, schematic
    * - Bitline differential of the far cell 0.3 ns after word line 15 reaches half its level
@@ -379,6 +411,46 @@ gates nothing.
      - 554.56 mV
      - ss_cold
      - transistors, extracted array
+   * - Largest \|BL - BLB\| of any column 2 ns after PCHB falls, after a full-swing read of each value
+     - at most 10 mV
+     - 0 mV
+     - ss_cold
+     - transistors, extracted block
+   * - Largest VDD less the lower bitline of any column 2 ns after PCHB falls, after a full-swing read of each value
+     - at most 50 mV
+     - 0.01 mV
+     - ss_cold
+     - transistors, extracted block
+   * - Differential that reads a 1, mean plus 3 sigma of 50 samples
+     - at most 45 mV
+     - 18.134 mV
+     - fs_cold, 3sigma of 50 samples
+     - transistors, extracted block
+   * - Differential that reads a 0, mean plus 3 sigma of 50 samples
+     - at most 45 mV
+     - 18.294 mV
+     - fs_cold, 3sigma of 50 samples
+     - transistors, extracted block
+   * - Mean differential that reads a 1, the offset drawn into the layout toward 0
+     - at most 5 mV
+     - 0.08 mV
+     - ss_cold, mean of 50 samples
+     - transistors, extracted block
+   * - Mean differential that reads a 0, the offset drawn into the layout toward 1
+     - at most 5 mV
+     - -0.08 mV
+     - ss_cold, mean of 50 samples
+     - transistors, extracted block
+   * - Sign changes of VWL about its settled level after a 10 uA load step, extracted stage, one overshoot allowed
+     - at most 1 count
+     - 1 count
+     - tt
+     - transistors, extracted block
+   * - WREN at half its swing to the low-going bitline at 10% of VDD, worst column, both data values
+     - at most 1 ns
+     - 0.4596 ns
+     - ss_cold
+     - transistors, extracted block
 
 Curves
 ------

@@ -52,18 +52,18 @@ detector sees the same bias at VSS after power-up, so the hold works there too.
 
 The sequence after SLEEP falls:
 
-#. The header opens and VDDP passes half the supply 0.66 ns (ff_hot) to 1.63 ns (ss_cold) after
+#. The header opens and VDDP passes half the supply 0.67 ns (ff_hot) to 1.66 ns (ss_cold) after
    SLEEP falls. The gated blocks settle with the clock low, WLEN, RDEN and WREN low.
-#. SLP falls after the wake delay, 3.1 ns (ff_hot) to 15.9 ns (ss_cold) after SLEEP. The clamps
+#. SLP falls after the wake delay, 3.4 ns (ff_hot) to 15.9 ns (ss_cold) after SLEEP. The clamps
    let go, the bias units start, and the bypass charges VWL from VSS to VDD.
 #. The first access is permitted tWAKE = 45 ns after SLEEP falls. VWL is then within 0.2 mV of
    VDD at every corner (``first_droop_mv`` of ``wake_vwl``).
-#. The bias comes up 0.35 us (ff_hot) to 1.53 us (ss_cold) after SLEEP falls. The bypass then
+#. The bias comes up 0.39 us (ff_hot) to 1.74 us (ss_cold) after SLEEP falls. The bypass then
    lets go and VWL settles from above onto the code-10 level while the reads go on.
 
 The VDDP and SLP figures are ``wake_vddp_ns`` and ``wake_slp_ns`` of ``sleep_function``, and the
-others come from ``wake_vwl``, in the CI run on a clean clone of commit 2c4cf62. In the same runs
-VDDP sat under 0.06 mV and every word line under 0.04 mV at the end of sleep.
+others come from ``wake_vwl``, in the CI run on a clean clone of commit 49f3d66, with the drawn blocks extracted. In the same
+runs VDDP sat under 0.07 mV and every word line under 0.03 mV at the end of sleep.
 
 ==================== ==========================================================================
 Rule                 Value
@@ -87,8 +87,8 @@ holds them (WLEN from 0.9 to 3.0 ns after each edge).
 At power-up the same hold applies. The ``power_up`` bench runs ``power_gate`` and ``wl_droop``
 with VDD ramped from 0 in 1 us and SLEEP low (``uic``), and its row ``power_up_vwl`` takes the
 largest VDD - VWL from the end of the ramp to 10 ns before the detector's flag falls. In the CI
-run of commit 2c4cf62 it was at most 0.08 mV (ss_cold), and the flag fell 1.16 us (ff_hot) to
-2.40 us (ss_cold) after the ramp began.
+run of commit 49f3d66 it was at most 0.09 mV (ss_cold), and the flag fell 1.21 us (ff_hot) to
+2.60 us (ss_cold) after the ramp began.
 
 Leakage tally
 -------------
@@ -128,17 +128,21 @@ Corner            Standby (uA) Droop stage  Sleep (uA)
 ================= ============ ============ ================
 tt                14.70        14.67        0.005
 ss_cold           3.48         3.48         0.003
-ff_hot            27.08        21.70        0.12
+ff_hot            27.13        21.69        0.17
 sf_hot            4.42         4.34         0.02
 fs_cold           4.79         4.78         0.003
 ================= ============ ============ ================
 
 The measured figures come from the ``sleep_current`` bench in the CI run on a clean clone of
-commit 2c4cf62 (2026-12-26). The sleep figure includes the current into every input pin. At ff_hot
-sleep takes 99.6% of the standby current away, and the 0.12 uA left sits within the tally's
-151 nA. ``sleep_function`` read 80 of 80 bits at every corner and ``wake_vwl`` kept VWL 20.6 mV
-(ss_cold) to 113.1 mV (ff_hot) above VDD less the code-11 droop in the same run.
+commit 49f3d66 (2026-12-26), the droop stage's column from the ``droop`` bench's ``supply_ua`` in
+the same run. The sleep figure includes the current into every input pin. At ff_hot sleep takes
+99.4% of the standby current away. The 0.17 uA left sits within the tally once the wider
+sense-amplifier PMOS are added to it (about 60 nA more by the same per-width figures), though the
+tally has not been redone for the drawn blocks. ``sleep_function`` read 80 of 80 bits at every corner and ``wake_vwl`` kept VWL 63.1 mV
+(fs_cold) to 112.4 mV (ff_hot) above VDD less the code-11 droop in the same run.
 
 The planted fault ``tests/faults/bypass_on_in_sleep.patch`` ties the bypass logic's sleep input to
-VSS, so the bypass holds VWL at VDD against the VWL clamp in sleep; ``sleep_current`` caught it at
-251 uA at ff_hot in the same run.
+VSS, so the bypass holds VWL at VDD against the VWL clamp in sleep. ``sleep_current`` caught it at
+251 uA at ff_hot in the CI run of 2c4cf62. Since the droop stage is drawn, every deck simulates
+its extraction, which the patch does not touch, so the fault is not caught in the run of
+49f3d66 and stands in ``signoff/pending`` until it edits the layout script too.

@@ -60,6 +60,42 @@ The macro configuration simulates the extracted array wherever a deck holds it. 
 schematic there, because LVS takes the array's subcircuits from them and the sense deck alters
 its cells by device name. The sense deck takes its wire loads from the figures above.
 
+## Drawn periphery
+
+The column strip and the droop stage are drawn too, each block by its own script under `layout/`
+(`precharge.py`, `write_driver.py`, `sense_amp.py`, `wl_droop.py`), built by `make layout` like the
+array. The three cells of the strip are 5.80 um wide, the column pitch, and stack above the
+array's top edge, where the bitlines leave it on metal 1: the precharge first, then the write
+driver, then the sense amplifier. Each abuts its own mirror image, as the array's columns do. In
+the sense amplifier the NMOS and PMOS pairs are mirrored about the column's centre line, with dummy
+poly at the ends of each row of devices and SAE on the axis, and the nets that the decks set or
+probe (`s`, `sb`, `qi`, `qn`) are labelled. The droop stage keeps its ratioed units in
+interleaved rows with dummies at the ends, the followers as 2.0 um fingers around the replica
+diode, and the decoupling capacitor in its own n-well on VWL.
+
+| Block | Size | Wiring capacitance of its main nets |
+|---|---|---|
+| `precharge` | 5.80 x 3.50 um (20.3 um2) | BL 0.75 fF, BLB 0.75 fF, PCHB 2.12 fF |
+| `write_driver` | 5.80 x 6.12 um (35.5 um2) | BL 0.97 fF, BLB 1.04 fF, WREN 1.93 fF, D 1.07 fF |
+| `sense_amp` | 5.80 x 16.25 um (94.3 um2) | s 2.69 fF, sb 2.70 fF (0.56 fF between them), SAE 3.09 fF, qn 1.80 fF, Q 0.91 fF |
+| `wl_droop` | 167.9 x 22.22 um (3731 um2) | VWL 300.9 fF, bias 28.4 fF, replica gate 25.9 fF |
+
+The capacitances sum each net's wiring capacitors in signoff's extraction of the block, in the CI run of 49f3d66.
+
+Each block has a configuration of its own in `signoff/` (kind analog, tt, ss_cold and ff_hot, and
+fs_cold for the sense amplifier), with DRC in KLayout's deck and Magic's full rules, LVS, and its
+rows on the extracted block: the sense amplifier's offset, the precharge's restore, the write
+driver's fall and the droop stage's ring count after a load step. The macro configuration
+simulates all four extracted, with the array, wherever a deck holds them. One-off DRC runs of
+scratch assemblies found no error in either deck: the array with sixteen columns of precharge and
+write driver, and three mirrored sense amplifiers. The write driver under the sense amplifier is
+not checked yet, D has no track through the sense amplifier yet, and the assembled macro is not
+drawn (`signoff/pending`).
+
+![Two columns of the strip on the array's top rows](doc/column_strip.png)
+
+![The droop stage](doc/wl_droop.png)
+
 ## Model, logic and flow
 
 `model/sram16x16.sv` is a real-number SystemVerilog model of the macro with its pins and the
@@ -97,62 +133,73 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-`spec/table.md` of both configurations from the CI run on a clean clone of commit 2c4cf62,
+`spec/table.md` of the six configurations from the CI run on a clean clone of commit 49f3d66,
 2026-12-26: `.ci/run` with an empty HOME and a copy of `../shared` beside the clone, 8 cores,
-32 min 14 s of wall time and 198 CPU-min (192 min user, 6 min system). Three other jobs (the
-layout work of the next blocks) shared the 8 cores through the whole run, so the wall time is
-longer than the machine alone gives; the run of 0f766a7, the same design without the `power_up`
-row, took 28 min 16 s and 186 CPU-min with the same jobs sharing its last 18 minutes. Both ended
-SIGNOFF PASS for `sram16x16`, with the four planted faults of the macro caught, and for
-`sram_array`, with its layout fault caught.
+40 min 21 s of wall time and 263 CPU-min, with nothing else running. Both are over budget (30
+minutes, 200 CPU-min) and stand in `signoff/pending` as `ci_time`. The run ended SIGNOFF OPEN for
+`sram16x16`: every row is met, and two of its four planted faults, which edit only the schematic of
+the now drawn droop stage, no longer reach its extraction (`signoff/pending`). It ended SIGNOFF
+PASS for `sram_array`, `precharge`, `write_driver`, `sense_amp` (with its layout fault caught) and
+`wl_droop`.
 
 The rows of the macro come from transistors, except the model's and the logic's. In the Array
 column, "extracted" marks rows whose benches hold the array as extracted from its layout (wiring
-capacitance, no resistance) with the other blocks as schematics, and "not in the bench" marks rows
-whose benches hold schematic blocks only (their cells carry the drawn cell's junctions). The model
-row compares the model with a macro read on the extracted array. The stage rows judge the model's
-stages, whose parameters come from schematic blocks. The logic rows run the BIST collar around the
-model in Icarus, and the flow rows judge the routed collar, which holds no macro. signoff's Status
-column says "on the schematic" wherever any block of a bench is schematic. Rows with "3sigma of 50
-samples" are mean minus 3 sigma over signoff's fixed-seed mismatch samples, and "temp=" gives the
-temperature where a row runs its corners at both ends of the range. The two sense rows are
-`sense_ss_cold` and `sense_fs_cold`, the four rows before the last are the sleep mode's, and the
-last row is the array's own.
+capacitance, no resistance), and "not in the bench" marks rows whose benches hold no array (their
+cells carry the drawn cell's junctions). In every bench the drawn precharge, write driver, sense
+amplifier and droop stage are extracted too, and the row decoder, replica timing, control and
+`power_gate` are schematics. The model row compares the model with a macro read on the extracted
+blocks. The stage rows judge the model's stages, whose parameters come from the same blocks. The
+logic rows run the BIST collar around the model in Icarus, and the flow rows judge the routed
+collar, which holds no macro. signoff's Status column says "on the schematic" wherever any block of
+a bench is schematic. Rows with "3sigma of 50 samples" are mean minus 3 sigma over signoff's
+fixed-seed mismatch samples, and "temp=" gives the temperature where a row runs its corners at both
+ends of the range. The two sense rows are `sense_ss_cold` and `sense_fs_cold`, and the four rows
+before the array's own are the sleep mode's. The rows after the array's are the drawn blocks' own,
+each on its block alone: the precharge's two, the sense amplifier's four, the droop stage's and the
+write driver's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Array |
 |---|---|---|---|---|---|---|---|---|
-| Read SNM at 1.4 V, word line at its underdrive level, mean minus 3 sigma, worst corner | at least 70 | 244.73 | mV | sf_hot temp=-20 vdd=1.4, 3sigma of 50 samples | 244.73 | 422.52 | met on the schematic | not in the bench |
-| Write margin (bitline level at which the cell flips) at 1.4 V, mean minus 3 sigma, worst corner | at least 100 | 192.76 | mV | fs_cold temp=85 vdd=1.4, 3sigma of 50 samples | 192.76 | 610 | met on the schematic | not in the bench |
-| Read SNM at 1.3 V, mean minus 3 sigma, worst corner | at least 40 | 213.25 | mV | sf_hot temp=-20 vdd=1.3, 3sigma of 50 samples | 213.25 | 395 | met on the schematic (stretch) | not in the bench |
+| Read SNM at 1.4 V, word line at its underdrive level, mean minus 3 sigma, worst corner | at least 70 | 246.9 | mV | sf_hot temp=-20 vdd=1.4, 3sigma of 50 samples | 246.9 | 415.34 | met on the schematic | not in the bench |
+| Write margin (bitline level at which the cell flips) at 1.4 V, mean minus 3 sigma, worst corner | at least 100 | 191.25 | mV | fs_cold temp=85 vdd=1.4, 3sigma of 50 samples | 191.25 | 606.48 | met on the schematic | not in the bench |
+| Read SNM at 1.3 V, mean minus 3 sigma, worst corner | at least 40 | 215.12 | mV | sf_hot temp=-20 vdd=1.3, 3sigma of 50 samples | 215.12 | 387.51 | met on the schematic (stretch) | not in the bench |
 | Checkerboard and inverse over all 16 words, bits read back correctly, typical corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | extracted |
 | Checkerboard and inverse over all 16 words, bits read back correctly, every corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | extracted |
 | Critical row and column, extracted, write and read both data values (16 bits x 2) | at least 32 | 32 | bits | tt | 32 | 32 | met on the schematic | extracted |
-| Clock edge to latched data at 1.4 V, slow, -20 C, extracted array | at most 8 | 4.033 | ns | ss_cold | 4.033 | 4.033 | met on the schematic | extracted |
+| Clock edge to latched data at 1.4 V, slow, -20 C, extracted array | at most 8 | 4.433 | ns | ss_cold | 4.433 | 4.433 | met on the schematic | extracted |
 | Array standby current at 1.95 V, fast, 85 C, word lines low | at most 8 | 0.029894 | uA | ff_hot | 0.029894 | 0.029894 | met on the schematic | extracted |
-| Active power of all blocks with the droop stage, 1.8 V, typical, 25 C, one access per 50 ns | at most 200 | 154.92 | uW | tt | 154.92 | 154.92 | met on the schematic | extracted |
-| Real-number model against transistors, access time error | at most 15 | 5.988 | % | ff_hot | 2.658 | 5.988 | met on the schematic | extracted in the reference |
+| Active power of all blocks with the droop stage, 1.8 V, typical, 25 C, one access per 50 ns | at most 200 | 175.13 | uW | tt | 175.13 | 175.13 | met on the schematic | extracted |
+| Real-number model against transistors, access time error | at most 15 | 8.172 | % | tt | 4.69 | 8.172 | met on the schematic | extracted in the reference |
 | Self-checking bench of the logic around the macro model, failed checks | at most 0 | 0 | count | tt | 0 | 0 | met | model |
 | Logic outputs unknown after reset, in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met | no macro |
 | Worst setup or hold slack of the routed logic at the slow Liberty corner, 5% derate | at least 0 | 0.867 | ns | tt | 0.867 | 0.867 | met | no macro |
 | Worst setup or hold slack of the routed logic at the fast Liberty corner, 5% derate | at least 0 | 0.195 | ns | tt | 0.195 | 0.195 | met | no macro |
 | Violations left by the detailed router of the logic | at most 0 | 0 | count | tt | 0 | 0 | met | no macro |
-| Droop at the chosen code at 85 C less its droop at -20 C, at each corner's process and supply | at least 0 | 41.535 | mV | ss_cold | 41.535 | 57.713 | met on the schematic | not in the bench |
-| Sign changes of VWL about its settled level after a 10 uA load step, one overshoot allowed | at most 1 | 1 | count | tt | 1 | 1 | met on the schematic | not in the bench |
-| Static supply current of the droop stage at the chosen code, 1.8 V, typical, 25 C | at most 20 | 14.668 | uA | tt | 14.668 | 14.668 | met on the schematic | not in the bench |
-| Write margin at 1.4 V with VWL held at its lowest level under back-to-back reads, mean minus 3 sigma | at least 100 | 169.8 | mV | fs_cold temp=85, 3sigma of 50 samples | 169.8 | 414.12 | met on the schematic | not in the bench |
-| Lowest VDD - VWL while the host supply falls 0.4 V in 10 ns with reads running | at least 0 | 83.746 | mV | ss_cold temp=85 | 83.746 | 95.921 | met on the schematic | not in the bench |
+| Droop at the chosen code at 85 C less its droop at -20 C, at each corner's process and supply | at least 0 | 36.239 | mV | ss_cold | 36.239 | 50.255 | met | not in the bench |
+| Sign changes of VWL about its settled level after a 10 uA load step, one overshoot allowed | at most 1 | 1 | count | tt | 1 | 1 | met | not in the bench |
+| Static supply current of the droop stage at the chosen code, 1.8 V, typical, 25 C | at most 20 | 14.668 | uA | tt | 14.668 | 14.668 | met | not in the bench |
+| Write margin at 1.4 V with VWL held at its lowest level under back-to-back reads, mean minus 3 sigma | at least 100 | 166.6 | mV | fs_cold temp=85, 3sigma of 50 samples | 166.6 | 413.8 | met on the schematic | not in the bench |
+| Lowest VDD - VWL while the host supply falls 0.4 V in 10 ns with reads running | at least 0 | 129.96 | mV | sf_hot temp=-20 | 129.96 | 166.06 | met on the schematic | not in the bench |
 | Reads that fail (differential under 100 mV or a flipped cell) during the host supply sag | at most 0 | 0 | count | sf_hot temp=-20 | 0 | 0 | met on the schematic | not in the bench |
 | A, D and WEN moving 0.3 ns after the falling edge of a write, bits of three words read back correctly | at least 48 | 48 | bits | tt | 48 | 48 | met on the schematic | extracted |
-| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1262.9 | mV | ss_cold, 3sigma of 50 samples | 1262.9 | 1418.9 | met on the schematic | not in the bench |
-| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 906.57 | mV | fs_cold, 3sigma of 50 samples | 906.57 | 1167.6 | met on the schematic | not in the bench |
-| Model stage: clock edge to the far end of word line 15 at half swing, 1.4 V, slow, -20 C | at most 2.3 | 1.981 | ns | ss_cold | 1.981 | 1.981 | met on the schematic | not in the bench |
-| Model stage: far word line to SAE at half swing, 1.4 V, slow, -20 C | at most 1 | 0.9346 | ns | ss_cold | 0.9346 | 0.9346 | met on the schematic | not in the bench |
-| Model stage: SAE to Q at half swing, slower data value, 1.4 V, slow, -20 C | at most 1.2 | 1.002 | ns | ss_cold | 1.002 | 1.002 | met on the schematic | not in the bench |
-| Whole macro's supply current with SLEEP high and the clock stopped low, settled transient | at most 3 | 0.11916 | uA | ff_hot | 0.0027164 | 0.11916 | met on the schematic | extracted |
+| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1128.6 | mV | ss_cold, 3sigma of 50 samples | 1128.6 | 1375.6 | met on the schematic | not in the bench |
+| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 778.25 | mV | fs_cold, 3sigma of 50 samples | 778.25 | 1021.5 | met on the schematic | not in the bench |
+| Model stage: clock edge to the far end of word line 15 at half swing, 1.4 V, slow, -20 C | at most 2.3 | 2.1865 | ns | ss_cold | 2.1865 | 2.1865 | met on the schematic | not in the bench |
+| Model stage: far word line to SAE at half swing, 1.4 V, slow, -20 C | at most 1 | 0.9556 | ns | ss_cold | 0.9556 | 0.9556 | met on the schematic | not in the bench |
+| Model stage: SAE to Q at half swing, slower data value, 1.4 V, slow, -20 C | at most 1.2 | 1.0652 | ns | ss_cold | 1.0652 | 1.0652 | met on the schematic | not in the bench |
+| Whole macro's supply current with SLEEP high and the clock stopped low, settled transient | at most 3 | 0.16561 | uA | ff_hot | 0.0028103 | 0.16561 | met on the schematic | extracted |
 | Words kept through sleep, a write and a read in sleep ignored, accesses from the first permitted edge, bits correct | at least 80 | 80 | bits | tt | 80 | 80 | met on the schematic | extracted |
-| Lowest VWL less VDD less the code-11 droop, back-to-back reads from the first permitted edge after SLEEP falls | at least 0 | 20.639 | mV | ss_cold | 20.639 | 113.09 | met on the schematic | not in the bench |
-| Highest VDD - VWL from the end of a 1 us supply ramp until the droop stage's bias is up, SLEEP low | at most 10 | 0.075267 | mV | ss_cold | 0.027156 | 0.075267 | met on the schematic | not in the bench |
+| Lowest VWL less VDD less the code-11 droop, back-to-back reads from the first permitted edge after SLEEP falls | at least 0 | 63.13 | mV | fs_cold | 63.13 | 112.36 | met on the schematic | not in the bench |
+| Highest VDD - VWL from the end of a 1 us supply ramp until the droop stage's bias is up, SLEEP low | at most 10 | 0.093155 | mV | ss_cold | 0.062263 | 0.093155 | met on the schematic | not in the bench |
 | Bitline differential of the far cell 0.3 ns after word line 15 reaches half its level | at least 60 | 554.56 | mV | ss_cold | 554.56 | 1920.5 | met | extracted |
+| Largest \|BL - BLB\| of any column 2 ns after PCHB falls, after a full-swing read of each value | at most 10 | 0 | mV | ss_cold | 0 | 0 | met | own block, extracted |
+| Largest VDD less the lower bitline of any column 2 ns after PCHB falls, after a full-swing read of each value | at most 50 | 0.01 | mV | ss_cold | 0.01 | 0.01 | met | own block, extracted |
+| Differential that reads a 1, mean plus 3 sigma of 50 samples | at most 45 | 18.134 | mV | fs_cold, 3sigma of 50 samples | -18.294 | 18.134 | met | own block, extracted |
+| Differential that reads a 0, mean plus 3 sigma of 50 samples | at most 45 | 18.294 | mV | fs_cold, 3sigma of 50 samples | -18.134 | 18.294 | met | own block, extracted |
+| Mean differential that reads a 1, the offset drawn into the layout toward 0 | at most 5 | 0.08 | mV | ss_cold, mean of 50 samples | 0.08 | 0.08 | met | own block, extracted |
+| Mean differential that reads a 0, the offset drawn into the layout toward 1 | at most 5 | -0.08 | mV | ss_cold, mean of 50 samples | -0.08 | -0.08 | met | own block, extracted |
+| Sign changes of VWL about its settled level after a 10 uA load step, extracted stage, one overshoot allowed | at most 1 | 1 | count | tt | 1 | 1 | met | own block, extracted |
+| WREN at half its swing to the low-going bitline at 10% of VDD, worst column, both data values | at most 1 | 0.4596 | ns | ss_cold | 0.4596 | 0.4596 | met | own block, extracted |
 
 ## Running it
 
@@ -180,9 +227,9 @@ pytest, draw the array, and then run `signoff run` on each configuration in `sig
 side by side. Each configuration's log ends with its verdict, and its whole results table is
 written to `build/signoff/NAME/spec/table.md`. `.ci/run` installs what the project uses (make,
 patch, a Python venv with `tests/requirements.txt`), checks for the tools above and runs
-`make test`. It took 32 min 14 s of wall time and 198 CPU-min on 8 cores in the run named under
-Results, with other jobs on the machine, just under the 200 CPU-min that keep a 2-core machine
-within CI's 120 min.
+`make test`. It took 40 min 21 s of wall time and 263 CPU-min (256 min user, 8 min system) on 8
+cores in the run named under Results. That is over the 30 minutes, and over the 200 CPU-min that
+keep a 2-core machine within CI's 120 min, so it stands in `signoff/pending` (`ci_time`).
 
 ```
 .ci/run
@@ -191,8 +238,8 @@ within CI's 120 min.
 ## Trim code
 
 The macro runs at TRIM1 = 1, TRIM0 = 0 (code 10) at every corner. With the cell as drawn, both
-margin rows hold at all four codes at their worst points. At code 10 the read SNM keeps 244.7 mV
-against its 70 mV limit and the write margin 192.8 mV against 100 mV in the CI run of 2c4cf62
+margin rows hold at all four codes at their worst points. At code 10 the read SNM keeps 246.9 mV
+against its 70 mV limit and the write margin 191.3 mV against 100 mV in the CI run of 49f3d66
 (`doc/assist_notes.rst`, `doc/margins_trim.png`).
 
 ## Other make targets
