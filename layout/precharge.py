@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from sram_array import CELL_WIDTH, LAYERS, TEXT, rect, square
+from sram_array import CELL_WIDTH, LAYERS, TEXT, rect, square, write_merged
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "layout" / "precharge.gds"
@@ -54,13 +54,7 @@ class Strip:
         self.top.shapes(self.layout.layer(*TEXT[layer])).insert(db.Text(name, db.Trans(x, y)))
 
     def write(self, path):
-        for index in self.index.values():
-            shapes = self.top.shapes(index)
-            merged = db.Region(shapes).merged()
-            shapes.clear()
-            shapes.insert(merged)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
+        write_merged(self.layout, self.top, self.index.values(), path)
 
 
 # PRECHARGE

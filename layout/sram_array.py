@@ -144,6 +144,17 @@ def tap_row(bitlines):
     return shapes
 
 
+def write_merged(layout, top, indices, path):
+    """Merge each layer's boxes in the top cell, then write the GDS."""
+    for index in indices:
+        shapes = top.shapes(index)
+        merged = db.Region(shapes).merged()
+        shapes.clear()
+        shapes.insert(merged)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+
+
 # PLACEMENT
 class Array:
     def __init__(self):
@@ -174,13 +185,7 @@ class Array:
         self.top.shapes(text_layer).insert(db.Text(name, db.Trans(x, y)))
 
     def write(self, path):
-        for index in self.index.values():
-            shapes = self.top.shapes(index)
-            merged = db.Region(shapes).merged()
-            shapes.clear()
-            shapes.insert(merged)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
+        write_merged(self.layout, self.top, self.index.values(), path)
 
 
 def main():

@@ -2,16 +2,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from sram_array import LAYERS, TEXT, write_merged
+
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "layout" / "wl_droop.gds"
-
-# GDS LAYERS
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li1": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-}
-TEXT = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5)}
 
 # RULES USED AS SPACINGS (nm)
 CUT = 170            # licon and mcon
@@ -80,13 +74,7 @@ class Block:
             closed = implants[name].sized(190).sized(-190) - implants[other]
             shapes.clear()
             shapes.insert(closed)
-        for index in self.index.values():
-            shapes = self.top.shapes(index)
-            merged = db.Region(shapes).merged()
-            shapes.clear()
-            shapes.insert(merged)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
+        write_merged(self.layout, self.top, self.index.values(), path)
 
     # CUTS AND CONTACTS
     def column(self, layer, x, y1, y2, space):
