@@ -7,6 +7,10 @@ BENCHES := pattern critical access power standby droop sag early_inputs sleep_cu
 	model logic flow
 MISMATCH_BENCHES := read_snm write_margin write_margin_dip sense
 PYTHON ?= python3
+# One thread a process: numpy in a measurement script would otherwise start a BLAS thread a core
+# after each of the thousands of mismatch runs.
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 SAMPLES ?= 10
 PYTHON_EXE ?= /opt/eda/bin/python3
 PLOT_VENV := build/plotvenv
@@ -15,13 +19,13 @@ DATASHEET_SAMPLES := 50
 TEMPERATURES := -20,0,25,55,85
 ACCESS_CSV ?= build/model/access_supply.csv
 
-.PHONY: typical test unit signoff generate layout pictures model-params model-sweep datasheet-plots timing-char \
+.PHONY: typical test unit signoff generate layout extract pictures model-params model-sweep datasheet-plots timing-char \
 	leakage-char
 
 # BENCHES AT THE TYPICAL CORNER, THREE SIM CALLS SIDE BY SIDE, THEN ONE RESULTS TABLE
 # The mismatch benches take SAMPLES fixed-seed samples here; signoff run takes each row's own count.
 # signoff sim applies --samples to every bench it runs, so they get a call of their own.
-typical: layout
+typical: extract
 	@mkdir -p build; rm -f build/typical.md
 	@signoff sim $(ARRAY_CONFIG) array_read --corner tt -j 1 --out build/typical_array \
 		> build/typical_array.log 2>&1 & array=$$!; \
@@ -39,13 +43,13 @@ typical: layout
 	@echo; echo "Results at tt (build/typical.md):"; cat build/typical.md
 
 # MEASUREMENT AND NETLIST TESTS, THEN THE WHOLE SIGN-OFF
-test: unit layout signoff
+test: unit extract signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs side by side; each log is printed when all have ended, then the pending list
-signoff: layout
+signoff: extract
 	@mkdir -p build; status=0; pids=""; logs=""; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
@@ -61,7 +65,7 @@ signoff: layout
 # A search whose bracket ends hold no change prints no figure, and the missing figure fails the target.
 TIMING_PINS := cen wen a0 a1 a2 a3 d0 d15
 TIMING_BENCHES := $(foreach pin,$(TIMING_PINS),setup_hold_$(pin)_0 setup_hold_$(pin)_1) min_high
-timing-char: layout
+timing-char: extract
 	@mkdir -p build; status=0; \
 	signoff sim $(TIMING_CONFIG) $(TIMING_BENCHES) --corner $$(echo $(TIMING_CORNERS) | tr ' ' ,) -j 3 \
 		--out build/timing > build/timing.log 2>&1 || status=1; \
@@ -78,7 +82,7 @@ timing-char: layout
 	exit $$status
 
 # OFF CURRENT A MICRON OF THE DEVICES THAT STAY ON VDD IN SLEEP, AT EVERY CORNER
-leakage-char:
+leakage-char: extract
 	signoff sim $(LEAKAGE_CONFIG) device_leakage --corner $$(echo $(CORNERS) | tr ' ' ,) -j 5 --out build/leakage
 
 generate:
@@ -92,12 +96,20 @@ layout:
 		$(PYTHON_EXE) layout/$$script.py || exit 1; done
 
 # PICTURES OF THE ARRAY AND ONE CELL FOR doc/
+# THE DROOP STAGE AS THE MACRO'S DECKS SIMULATE IT: MAGIC'S EXTRACTION WITH ITS PARALLEL FINGERS MERGED
+# Each mismatch run builds a model for every transistor instance, which took 3.4 of the 3.9 s of a
+# read_snm run with the stage's 121 fingers; the 46 merged devices take 1.5 s in all. The stage's own
+# configuration simulates Magic's netlist as it is.
+extract: layout
+	signoff extract signoff/wl_droop.toml wl_droop
+	$(PYTHON) layout/merge_parallel.py build/extracted/wl_droop.spice build/extracted/wl_droop.merged.spice
+
 pictures: layout
 	$(PYTHON_EXE) layout/render.py
 
 # MODEL PARAMETERS AT EVERY CORNER (model/corners/), FROM THE MODEL BENCH'S BLOCK RUNS
 CORNERS := tt ss_cold ff_hot sf_hot fs_cold
-model-params: layout
+model-params: extract
 	@mkdir -p build/model; pids=""; \
 	for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/model/$$corner \
@@ -119,7 +131,7 @@ model-sweep:
 # The margin calls may exit 1 because a code other than the chosen one misses its row, which is
 # what the curve shows, so they stop make only on another status. plots.py then fails on any
 # point that has no figure.
-datasheet-plots: layout $(PLOT_VENV)/installed
+datasheet-plots: extract $(PLOT_VENV)/installed
 	rm -rf $(DATASHEET)
 	signoff sim $(CONFIG) read_snm --corner sf_hot --at vdd=1.4 --at temp=-20 --at code1=0,1 --at code0=0 \
 		--samples 0 -j 2 --out $(DATASHEET)/butterfly

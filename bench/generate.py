@@ -543,11 +543,14 @@ def standby():
 # phase, standby with SLEEP low and then sleep. In standby the windows must agree within
 # IDLE_DRIFT_PCT. In sleep the supply still falls slowly, since floating nodes such as the sense
 # amplifiers' tails and the droop stage's mirror node charge through subthreshold devices, so the
-# late window must lie below the early one and its figure bounds the settled current from above.
+# late window must lie below the early one and its figure bounds the settled current from above. A
+# sleep current that is flat within IDLE_DRIFT_PCT, as standby's must be, has settled as well.
 # Either figure is printed only when every latch has kept its side.
 IDLE_SLEEP_RISE_NS = 600
 IDLE_END_NS = 3600
-IDLE_MAX_STEP_NS = 2
+# Nothing switches after the sleep edge, so steps of up to 10 ns; against 2 ns they moved the sleep
+# figure by 0.01% at ff_hot and the standby figure by none, and halved the run time.
+IDLE_MAX_STEP_NS = 10
 IDLE_WINDOWS = {"standby": [(200, 400), (400, 600)], "sleep": [(1600, 2600), (2600, 3600)]}
 IDLE_DRIFT_PCT = 1
 
@@ -620,7 +623,7 @@ def sleep_current():
     lines += ["", "print standby_early_ua standby_late_ua standby_drift_pct standby_pins_ua",
               "print sleep_early_ua sleep_late_ua sleep_drift_pct sleep_pins_ua",
               "print vwl_sleep_mv vddp_sleep_mv undecided_latches"]
-    settled = {"standby": f"(standby_drift_pct lt {IDLE_DRIFT_PCT})", "sleep": "(sleep_late_ua lt sleep_early_ua)"}
+    settled = {"standby": f"(standby_drift_pct lt {IDLE_DRIFT_PCT})", "sleep": f"((sleep_late_ua lt sleep_early_ua) + (sleep_drift_pct lt {IDLE_DRIFT_PCT}))"}
     for phase, condition in settled.items():
         lines += [f"if {condition} * (undecided_latches eq 0)",
                   f"  let {phase}_ua = {phase}_late_ua", f"  print {phase}_ua", "else",

@@ -15,10 +15,10 @@ Rselect select_source wlb {rsource}
 
 * WORD LINE
 * One word-line driver of the row decoder, at its sizes, with its row gate output held low. The
-* driver runs from Vcopy, which takes the held level of VWL before the write sweeps, and the
-* droop stage's supply is then cut (see SOLVER). A word line draws no DC current, so the copy is
-* exact. Through the transient the copy sits at VSS and the cell's word line stays low; the two
-* row loads below carry the reads.
+* driver runs from Vcopy, which takes the lowest level of VWL in the transient before the write
+* sweeps, and the droop stage's supply is then cut (see SOLVER). A word line draws no DC current,
+* so the copied level holds as it would on VWL. Through the transient the copy sits at VSS and the
+* cell's word line stays low; the two row loads below carry the reads.
 Vdroop vdd_droop 0 {vdd}
 Xdroop vdd_droop trim1 trim0 0 vwl 0 wl_droop
 Vcopy vwl_copy 0 0
@@ -38,10 +38,6 @@ XMProw2 row2 rowb vwl vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 as=1.45 ad=1.45 p
 Crow1 row1 0 55f
 Crow2 row2 0 55f
 
-* HOLDING CURRENT
-* After the transient, this sink holds VWL at its lowest level for the DC sweeps.
-Ihold vwl 0 0
-
 * CELL AND BITLINES
 * The swept bitline is the level a write driver would pull to. The other bitline stays at VDD.
 Vbl bl 0 {vdd}
@@ -55,9 +51,9 @@ Xcell bl blb wl0 vdd 0 sram_cell
 * With the droop stage's sleep logic in the matrix, Newton failed at every point of a sweep at 1 to
 * 3% of the mismatch draws, and each point fell back on dynamic gmin stepping, which could leave
 * the cell at its saddle point or on the wrong side. The write sweeps therefore solve the cell and
-* its driver alone: VWL is copied at its held level and the stage's supply is cut, so its nodes
-* sit at VSS with Ihold off. itl1 = 500 leaves room for the operating points with the stage
-* powered, which took up to about 100 Newton iterations at some draws.
+* its driver alone: VWL's lowest level is copied and the stage's supply is cut, so its nodes sit
+* at VSS. itl1 = 500 leaves room for the operating points with the stage powered, which took up
+* to about 100 Newton iterations at some draws.
 .options itl1=500
 
 .control
@@ -76,19 +72,14 @@ tran 0.05n 120n
 meas tran vwl_lowest min v(vwl) from=20n to=120n
 let dip_mv = 1000*(v(vwl)[0] - vwl_lowest)
 echo "dip_mv = $&dip_mv"
-set lowest = "$&vwl_lowest"
+set vwl_copy = "$&vwl_lowest"
 
-* SINK CURRENT THAT HOLDS VWL THERE
-dc Ihold 0 100u 0.5u
-meas dc hold_current when v(vwl)=$lowest
-set hold = "$&hold_current"
-alter Ihold dc=$hold
-op
-let vwl_level = v(vwl)
-set vwl_copy = "$&vwl_level"
+* WORD LINE AT THAT LEVEL
+* A sweep of a sink current on VWL once found the level here, with the stage solved at each of its
+* 200 points, and at some draws every point fell back on gmin stepping. The copy takes the level
+* itself.
 alter Vcopy dc = $vwl_copy
 alter Vdroop dc = 0
-alter Ihold dc = 0
 op
 let wl_mv = 1000*v(wl0)
 echo "wl_mv = $&wl_mv"
@@ -102,7 +93,7 @@ setscale bl
 wrdata write_q.dat q qb
 
 * QB SIDE
-* reset drops what alter set, so the copy is set again at the held level
+* reset drops what alter set, so the copy is set again at the lowest level
 alterparam qstart = 0
 reset
 alter Vcopy dc = $vwl_copy

@@ -503,3 +503,58 @@ The deck summed the drain currents of the droop stage's PMOS on VDD to print the
 the standby current. In the extracted stage the devices are renumbered, so every run of the deck
 stopped on an unknown vector. Fix: the deck meters the whole macro only, and the stage's own
 standby current is the droop bench's ``supply_ua`` at each corner.
+
+Two droop-stage faults no longer caught once the stage was drawn
+----------------------------------------------------------------
+
+In the CI run of 49f3d66, ``vwl_decoupling_to_vss`` left ``sag_headroom`` met and
+``bypass_on_in_sleep`` left ``sleep_current`` met. Both patches edited only
+``netlist/wl_droop.spice``, and every macro deck simulates the stage's extraction, so the slips
+never reached a bench (review P3). Fix: each patch also edits ``layout/wl_droop.py`` and the fault
+redraws and extracts the stage (``build = "make extract"``). In the drawn decoupling fault a met1
+riser from the n rail and a via put the capacitors' gate bus on VSS, and no via joins it to the p
+rail; in the bypass fault the sleep input of the bypass NOR drops to the n rail between its source
+and drain columns. Each patched layout passes DRC and matches its patched schematic, and fails LVS
+against the clean schematic (``signoff run signoff/wl_droop.toml --only drc,lvs`` on patched
+copies). With ``signoff sim`` on patched copies, ``sag_headroom`` read -165.85 mV at sf_hot and
+-20 C, and ``sleep_current`` 251.15 uA at ff_hot, both against the extracted stage.
+
+The bypass fault also showed a fault in the sleep deck: at tt and fs_cold it printed no sleep
+figure, because a sleep current that is flat to 0.0001% but rises by a few pA failed the test that
+the late window lies below the early one. A current flat within 1%, as standby's must be, now
+counts as settled too. All five corners then gave a figure with the fault planted.
+
+Mismatch runs spent their time building transistor models
+---------------------------------------------------------
+
+A read_snm run took 3.9 s, of which the two sweeps took 0.3 s. With signoff's simulator setup,
+ngspice builds a model for each transistor instance of a mismatch run, and the droop stage's 121
+extracted fingers cost 3.4 s of the run; without the stage the same run took 0.4 s. The read_snm,
+write_margin, write_margin_dip and sense rows make about 1,800 such runs. Fix: the macro's decks
+simulate Magic's extraction of the stage with its parallel fingers merged
+(``layout/merge_parallel.py``): 46 devices with m = mult = N, every wiring capacitor and junction
+kept, set as the stage's ``extracted`` netlist, which signoff matches against the schematic.
+The kit scales each instance's threshold draw by 1/sqrt(l*w*mult), so a merged device varies as
+the mean of its fingers. A run then took 1.45 s. Checked with one-off ngspice runs of the read_snm
+deck at tt, 1.4 V and -20 C: with mismatch off, VWL was 1294.5 mV on both netlists; over 50
+seeds the droop from VDD averaged 105.3 mV with sigma 5.48 mV on the fingers and 105.6 mV with
+sigma 6.49 mV merged. The draws differ, and the difference in sigma is within what 50 draws give.
+The stage's own configuration still simulates Magic's netlist as written.
+
+The measurement scripts that follow each mismatch run imported numpy, which started a BLAS thread
+a core: 0.8 CPU-s a run, against 0.16 CPU-s with one thread. The Makefile now sets one thread.
+
+Slow steps in the sleep and dip decks
+-------------------------------------
+
+``sleep_current`` took about 5 min a run at ff_hot and tt with steps of at most 2 ns over its 3.6
+us, in which nothing switches after the sleep edge. With 10 ns steps the pair took 358 CPU-s
+against 668; the sleep figure moved from 0.16561 to 0.16562 uA at ff_hot and from 4.89 to 4.72 nA
+at tt, and the standby figures not at all (one-off ``signoff sim`` pairs from the same tree).
+
+``write_margin_dip`` found the hold current that keeps VWL at its lowest level by a 200-point DC
+sweep of a sink on VWL with the stage solved at each point, and at one draw of four every point
+fell back on gmin stepping (18 s for the run). Only the level was used: it was copied into the
+source that feeds the word-line driver. The deck now copies the lowest level itself. The word line
+then read within 0.03 mV of the sweep's (four runs at ss_cold), and four runs took 12.5 CPU-s
+against 37.8.

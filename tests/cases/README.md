@@ -20,3 +20,10 @@ pins. The tests make their missing, garbled and contradictory variants from them
 | `flow_stuck` | router log that stops at its iteration limit with 6 and then 4 violations, DRC report listing 4 | 4 violations |
 
 The other test inputs are computed in the tests themselves from the formulas beside them.
+
+`merge_fingers/fingers.spice` is written here in the form of Magic's extraction for
+`layout/merge_parallel.py`: three PMOS fingers from OUT to VDD, two of them with source and drain
+exchanged, two NMOS of different widths on the same nets, two shorted dummies and two wiring
+capacitors. Answer: four devices, the PMOS as m = 3 with 0.6 um2 of junction on OUT and 1.2 um2
+on VDD in all, the two NMOS kept apart, the dummies as m = 2 with 0.8 um2 in all, both capacitors
+unchanged.
