@@ -16,11 +16,11 @@ Rselect select_source wlb {rsource}
 * WORD LINE
 * One word-line driver of the row decoder, at its sizes, with its row gate output held low. The
 * driver runs from Vcopy, which takes the lowest level of VWL in the transient before the write
-* sweeps, and the droop stage's supply is then cut (see SOLVER). A word line draws no DC current,
+* sweeps, and the droop stage is then put to sleep (see SOLVER). A word line draws no DC current,
 * so the copied level holds as it would on VWL. Through the transient the copy sits at VSS and the
 * cell's word line stays low; the two row loads below carry the reads.
-Vdroop vdd_droop 0 {vdd}
-Xdroop vdd_droop trim1 trim0 0 vwl 0 wl_droop
+Vsleep slp 0 0
+Xdroop vdd trim1 trim0 slp vwl 0 wl_droop
 Vcopy vwl_copy 0 0
 XMNdriver wl0 wlb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 XMPdriver wl0 wlb vwl_copy vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
@@ -51,9 +51,10 @@ Xcell bl blb wl0 vdd 0 sram_cell
 * With the droop stage's sleep logic in the matrix, Newton failed at every point of a sweep at 1 to
 * 3% of the mismatch draws, and each point fell back on dynamic gmin stepping, which could leave
 * the cell at its saddle point or on the wrong side. The write sweeps therefore solve the cell and
-* its driver alone: VWL's lowest level is copied and the stage's supply is cut, so its nodes sit
-* at VSS. itl1 = 500 leaves room for the operating points with the stage powered, which took up
-* to about 100 Newton iterations at some draws.
+* its driver alone: VWL's lowest level is copied and the stage is put to sleep, where its clamps
+* hold every node of it (a cut supply left them to leakage, see write_margin.sp). itl1 = 500
+* leaves room for the operating points with the stage awake, which took up to about 100 Newton
+* iterations at some draws.
 .options itl1=500
 
 .control
@@ -79,7 +80,7 @@ set vwl_copy = "$&vwl_lowest"
 * 200 points, and at some draws every point fell back on gmin stepping. The copy takes the level
 * itself.
 alter Vcopy dc = $vwl_copy
-alter Vdroop dc = 0
+alter Vsleep dc = {vdd}
 op
 let wl_mv = 1000*v(wl0)
 echo "wl_mv = $&wl_mv"
@@ -97,7 +98,7 @@ wrdata write_q.dat q qb
 alterparam qstart = 0
 reset
 alter Vcopy dc = $vwl_copy
-alter Vdroop dc = 0
+alter Vsleep dc = {vdd}
 dc Vblb $top 0 -0.01
 let blb = v(blb)
 let q = v(xcell.q)

@@ -558,3 +558,28 @@ fell back on gmin stepping (18 s for the run). Only the level was used: it was c
 source that feeds the word-line driver. The deck now copies the lowest level itself. The word line
 then read within 0.03 mV of the sweep's (four runs at ss_cold), and four runs took 12.5 CPU-s
 against 37.8.
+
+A write-margin draw started between the cell's states
+-----------------------------------------------------
+
+In the CI run of 4ae007b, one ``write_margin`` run of 500 (sf_hot, -20 C, sample 47) gave no
+figure: its Q-side sweep started with 0.272 V between the cell's nodes. After the stage's supply
+was cut for the sweeps, its nodes were held by leakage alone, the operating point and every point
+of the sweep fell back on gmin stepping, and the cell settled near its saddle point. The merged
+stage had moved every later draw, so this draw was new. Fix: the two write-margin decks put the
+stage to sleep instead (SLP high, supply on), where its clamps drive every node of it; VWL is
+still copied before, so the cell sees the same word line. Checked with ``signoff sim`` of both
+benches at every corner and temperature with 50 samples: all 500 and 200 runs gave a figure and
+passed the start-state check, and the failing draw read 515.6 mV.
+
+The sleep fault reran the whole macro at five corners
+-----------------------------------------------------
+
+With ``bypass_on_in_sleep`` aimed at the macro's ``sleep_current`` row, the faults check reran that
+row at its five corners, two runs at a time after every other check, and took 11 of the 45 minutes
+of the CI run of 4ae007b. Fix: the droop stage's own configuration has a row on the extracted stage
+alone with SLP high (``stage_sleep_current``, at most 100 nA, a thirtieth of the macro's 3 uA
+sleep limit), one operating point a corner, and the fault moved there. The clean stage drew 0.50
+nA at ff_hot and the patched one 249 uA (``signoff sim`` on a clean tree and on a patched copy),
+and ``signoff run signoff/wl_droop.toml`` took 13 s with the fault. The macro's
+``sleep_current`` row is unchanged.
