@@ -186,7 +186,9 @@ Transistor netlist (SPICE)   ``netlist/``, one block a file, the top level ``sra
 GDS                          the bit-cell array, the precharge, the write driver, the sense
                              amplifier and the droop stage, each by its own script under
                              ``layout/`` (``make layout``); no assembled macro yet
-Extracted netlist            of each drawn block, with wiring capacitance
+Extracted netlist            of each drawn block, with wiring capacitance; the droop stage's
+                             with its parallel fingers merged for the macro's decks
+                             (``make extract``)
 Real-number model            ``model/sram16x16.sv`` with a parameter file for each corner
 LEF abstract                 not yet
 Liberty timing model         not yet
@@ -235,8 +237,8 @@ Specification
 -------------
 
 Every row of the specification and every row of our own, from the CI run on a clean clone of
-commit 49f3d66 (2026-12-26, ``.ci/run``, SIGNOFF OPEN for the macro with every row met and two
-planted faults open, SIGNOFF PASS for the array and the four drawn blocks). Where gives
+commit 9cc5d07 (2026-12-26, ``.ci/run``, SIGNOFF PASS for the macro, the array and the four drawn
+blocks, with every planted fault caught). Where gives
 the corner of the worst figure (the first of the row's corners where figures tie, and tt for the
 logic and flow rows, which no transistor corner bears on), and "3sigma of 50 samples" is mean
 minus 3 sigma over fixed-seed mismatch samples. The read SNM row at 1.3 V is a stretch row and
@@ -253,17 +255,17 @@ gates nothing.
      - Source
    * - Read SNM at 1.4 V, word line at its underdrive level, mean minus 3 sigma, worst corner
      - at least 70 mV
-     - 246.9 mV
+     - 245.86 mV
      - sf_hot temp=-20 vdd=1.4, 3sigma of 50 samples
      - transistors, schematic
    * - Write margin (bitline level at which the cell flips) at 1.4 V, mean minus 3 sigma, worst corner
      - at least 100 mV
-     - 191.25 mV
+     - 209.01 mV
      - fs_cold temp=85 vdd=1.4, 3sigma of 50 samples
      - transistors, schematic
    * - Read SNM at 1.3 V, mean minus 3 sigma, worst corner (stretch)
      - at least 40 mV
-     - 215.12 mV
+     - 213.97 mV
      - sf_hot temp=-20 vdd=1.3, 3sigma of 50 samples
      - transistors, schematic
    * - Checkerboard and inverse over all 16 words, bits read back correctly, typical corner
@@ -293,7 +295,7 @@ gates nothing.
      - transistors, extracted array
    * - Active power of all blocks with the droop stage, 1.8 V, typical, 25 C, one access per 50 ns
      - at most 200 uW
-     - 175.13 uW
+     - 175.78 uW
      - tt
      - transistors, extracted array
    * - Real-number model against transistors, access time error
@@ -328,7 +330,7 @@ gates nothing.
      - collar (Icarus or routed)
    * - Droop at the chosen code at 85 C less its droop at -20 C, at each corner's process and supply
      - at least 0 mV
-     - 36.239 mV
+     - 36.241 mV
      - ss_cold
      - transistors, schematic
    * - Sign changes of VWL about its settled level after a 10 uA load step, one overshoot allowed
@@ -343,7 +345,7 @@ gates nothing.
      - transistors, schematic
    * - Write margin at 1.4 V with VWL held at its lowest level under back-to-back reads, mean minus 3 sigma
      - at least 100 mV
-     - 166.6 mV
+     - 160.95 mV
      - fs_cold temp=85, 3sigma of 50 samples
      - transistors, schematic
    * - Lowest VDD - VWL while the host supply falls 0.4 V in 10 ns with reads running
@@ -363,12 +365,12 @@ gates nothing.
      - transistors, extracted array
    * - Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma
      - at least 0 mV
-     - 1128.6 mV
+     - 1114.6 mV
      - ss_cold, 3sigma of 50 samples
      - transistors, schematic
    * - Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma
      - at least 0 mV
-     - 778.25 mV
+     - 671.41 mV
      - fs_cold, 3sigma of 50 samples
      - transistors, schematic
    * - Model stage: clock edge to the far end of word line 15 at half swing, 1.4 V, slow, -20 C
@@ -403,7 +405,7 @@ gates nothing.
      - transistors, schematic
    * - Highest VDD - VWL from the end of a 1 us supply ramp until the droop stage's bias is up, SLEEP low
      - at most 10 mV
-     - 0.093155 mV
+     - 0.091407 mV
      - ss_cold
      - transistors, schematic
    * - Bitline differential of the far cell 0.3 ns after word line 15 reaches half its level
@@ -445,6 +447,11 @@ gates nothing.
      - at most 1 count
      - 1 count
      - tt
+     - transistors, extracted block
+   * - Supply current of the extracted droop stage alone with SLP high, at its operating point
+     - at most 100 nA
+     - 0.49713 nA
+     - ff_hot
      - transistors, extracted block
    * - WREN at half its swing to the low-going bitline at 10% of VDD, worst column, both data values
      - at most 1 ns

@@ -582,4 +582,8 @@ alone with SLP high (``stage_sleep_current``, at most 100 nA, a thirtieth of the
 sleep limit), one operating point a corner, and the fault moved there. The clean stage drew 0.50
 nA at ff_hot and the patched one 249 uA (``signoff sim`` on a clean tree and on a patched copy),
 and ``signoff run signoff/wl_droop.toml`` took 13 s with the fault. The macro's
-``sleep_current`` row is unchanged.
+``sleep_current`` row is unchanged. The CI run of 9cc5d07 then took 34 min 11 s and 246 CPU-min,
+against 45 min 10 s and 285 CPU-min for 4ae007b, still over the 30 min and 200 CPU-min of
+``ci_time`` in ``signoff/pending``. Summed over their runs in that CI, the pattern took 59 min,
+read_snm 57 min (1000 runs of about 3.4 s under the load of eight runs at a time) and the model
+bench 31 min.

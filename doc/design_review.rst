@@ -58,6 +58,8 @@ closed.
      - breaks function in the specified use
      - The VWL capacitor is tied between VWL and VDD.
      - ``sag`` bench, own rows at sf_hot and ss_cold: VWL below VDD throughout, no read error.
+       The fault ``tests/faults/vwl_decoupling_to_vss.patch`` puts the capacitor's gate on VSS in
+       the stage's schematic and layout script alike and fails ``sag_headroom``.
    * - R7
      - The margin scripts could pass on the larger lobe, a flipped cell or an unset start state.
      - false pass of read_snm and write_margin
@@ -266,7 +268,9 @@ closed.
        The droop stage's units are off and VWL is held at VSS in sleep. PCHB, WREN, SAE and the
        predecoded lines are clamped, and every input pin meets only gates.
      - Row ``sleep_current`` at every corner, the leakage tally in ``doc/sleep_notes.rst``, and
-       the fault ``tests/faults/bypass_on_in_sleep.patch``.
+       row ``stage_sleep_current`` of ``signoff/wl_droop.toml`` on the extracted stage alone,
+       which the fault ``tests/faults/bypass_on_in_sleep.patch`` fails (it patches the stage's
+       schematic and layout script alike).
    * - S2
      - After SLEEP falls the droop stage's bias needs 0.5 to 1.5 us to come up, and until then
        VWL has only its capacitor, so back-to-back reads from the first edge would pull it below

@@ -142,7 +142,10 @@ tally has not been redone for the drawn blocks. ``sleep_function`` read 80 of 80
 (fs_cold) to 112.4 mV (ff_hot) above VDD less the code-11 droop in the same run.
 
 The planted fault ``tests/faults/bypass_on_in_sleep.patch`` ties the bypass logic's sleep input to
-VSS, so the bypass holds VWL at VDD against the VWL clamp in sleep. ``sleep_current`` caught it at
-251 uA at ff_hot in the CI run of 2c4cf62. Since the droop stage is drawn, every deck simulates
-its extraction, which the patch does not touch, so the fault is not caught in the run of
-49f3d66 and stands in ``signoff/pending`` until it edits the layout script too.
+VSS, in the stage's schematic and in its layout script alike, so the bypass holds VWL at VDD
+against the VWL clamp in sleep. It is aimed at ``stage_sleep_current`` of
+``signoff/wl_droop.toml``, the extracted stage alone with SLP high at its operating point, which
+draws 0.50 nA at ff_hot clean (limit 100 nA) and read 249 uA at ff_hot with the fault in the CI
+run of 9cc5d07. Before the stage was drawn the fault was aimed at the macro's ``sleep_current``,
+which read 251 uA at ff_hot with it (CI run of 2c4cf62); that row is unchanged and judged at every
+corner.

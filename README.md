@@ -85,10 +85,15 @@ The capacitances sum each net's wiring capacitors in signoff's extraction of the
 Each block has a configuration of its own in `signoff/` (kind analog, tt, ss_cold and ff_hot, and
 fs_cold for the sense amplifier), with DRC in KLayout's deck and Magic's full rules, LVS, and its
 rows on the extracted block: the sense amplifier's offset, the precharge's restore, the write
-driver's fall and the droop stage's ring count after a load step. The macro configuration
-simulates all four extracted, with the array, wherever a deck holds them. One-off DRC runs of
-scratch assemblies found no error in either deck: the array with sixteen columns of precharge and
-write driver, and three mirrored sense amplifiers. The write driver under the sense amplifier is
+driver's fall, and the droop stage's ring count after a load step and its supply current in
+sleep. The macro configuration simulates all four extracted, with the array, wherever a deck holds
+them. The droop stage enters the macro's decks as Magic's extraction with its parallel fingers
+merged into multiplied devices (`make extract`, `layout/merge_parallel.py`), with every wiring
+capacitor kept, which signoff matches against the schematic: each mismatch run builds a model for
+every transistor instance, and the 121 fingers took most of the time of a margin run
+(`doc/design_notes.rst`). The stage's own configuration simulates Magic's netlist as it is.
+One-off DRC runs of scratch assemblies found no error in either deck: the array with sixteen
+columns of precharge and write driver, and three mirrored sense amplifiers. The write driver under the sense amplifier is
 not checked yet, D has no track through the sense amplifier yet, and the assembled macro is not
 drawn (`signoff/pending`).
 
@@ -133,14 +138,13 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-`spec/table.md` of the six configurations from the CI run on a clean clone of commit 49f3d66,
+`spec/table.md` of the six configurations from the CI run on a clean clone of commit 9cc5d07,
 2026-12-26: `.ci/run` with an empty HOME and a copy of `../shared` beside the clone, 8 cores,
-40 min 21 s of wall time and 263 CPU-min, with nothing else running. Both are over budget (30
-minutes, 200 CPU-min) and stand in `signoff/pending` as `ci_time`. The run ended SIGNOFF OPEN for
-`sram16x16`: every row is met, and two of its four planted faults, which edit only the schematic of
-the now drawn droop stage, no longer reach its extraction (`signoff/pending`). It ended SIGNOFF
-PASS for `sram_array`, `precharge`, `write_driver`, `sense_amp` (with its layout fault caught) and
-`wl_droop`.
+34 min 11 s of wall time and 246 CPU-min, with nothing else running. Both are over budget (30
+minutes, 200 CPU-min) and stand in `signoff/pending` as `ci_time`. The run ended SIGNOFF PASS for
+all six: `sram16x16` (every row met, its three planted faults caught), `sram_array`, `precharge`,
+`write_driver`, `sense_amp` (with its layout fault caught) and `wl_droop` (with the bypass fault
+caught). The README's other figures name their own runs.
 
 The rows of the macro come from transistors, except the model's and the logic's. In the Array
 column, "extracted" marks rows whose benches hold the array as extracted from its layout (wiring
@@ -160,37 +164,37 @@ write driver's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Array |
 |---|---|---|---|---|---|---|---|---|
-| Read SNM at 1.4 V, word line at its underdrive level, mean minus 3 sigma, worst corner | at least 70 | 246.9 | mV | sf_hot temp=-20 vdd=1.4, 3sigma of 50 samples | 246.9 | 415.34 | met on the schematic | not in the bench |
-| Write margin (bitline level at which the cell flips) at 1.4 V, mean minus 3 sigma, worst corner | at least 100 | 191.25 | mV | fs_cold temp=85 vdd=1.4, 3sigma of 50 samples | 191.25 | 606.48 | met on the schematic | not in the bench |
-| Read SNM at 1.3 V, mean minus 3 sigma, worst corner | at least 40 | 215.12 | mV | sf_hot temp=-20 vdd=1.3, 3sigma of 50 samples | 215.12 | 387.51 | met on the schematic (stretch) | not in the bench |
+| Read SNM at 1.4 V, word line at its underdrive level, mean minus 3 sigma, worst corner | at least 70 | 245.86 | mV | sf_hot temp=-20 vdd=1.4, 3sigma of 50 samples | 245.86 | 417.17 | met on the schematic | not in the bench |
+| Write margin (bitline level at which the cell flips) at 1.4 V, mean minus 3 sigma, worst corner | at least 100 | 209.01 | mV | fs_cold temp=85 vdd=1.4, 3sigma of 50 samples | 209.01 | 602.59 | met on the schematic | not in the bench |
+| Read SNM at 1.3 V, mean minus 3 sigma, worst corner | at least 40 | 213.97 | mV | sf_hot temp=-20 vdd=1.3, 3sigma of 50 samples | 213.97 | 389.31 | met on the schematic (stretch) | not in the bench |
 | Checkerboard and inverse over all 16 words, bits read back correctly, typical corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | extracted |
 | Checkerboard and inverse over all 16 words, bits read back correctly, every corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | extracted |
 | Critical row and column, extracted, write and read both data values (16 bits x 2) | at least 32 | 32 | bits | tt | 32 | 32 | met on the schematic | extracted |
 | Clock edge to latched data at 1.4 V, slow, -20 C, extracted array | at most 8 | 4.433 | ns | ss_cold | 4.433 | 4.433 | met on the schematic | extracted |
 | Array standby current at 1.95 V, fast, 85 C, word lines low | at most 8 | 0.029894 | uA | ff_hot | 0.029894 | 0.029894 | met on the schematic | extracted |
-| Active power of all blocks with the droop stage, 1.8 V, typical, 25 C, one access per 50 ns | at most 200 | 175.13 | uW | tt | 175.13 | 175.13 | met on the schematic | extracted |
+| Active power of all blocks with the droop stage, 1.8 V, typical, 25 C, one access per 50 ns | at most 200 | 175.78 | uW | tt | 175.78 | 175.78 | met on the schematic | extracted |
 | Real-number model against transistors, access time error | at most 15 | 8.172 | % | tt | 4.69 | 8.172 | met on the schematic | extracted in the reference |
 | Self-checking bench of the logic around the macro model, failed checks | at most 0 | 0 | count | tt | 0 | 0 | met | model |
 | Logic outputs unknown after reset, in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met | no macro |
 | Worst setup or hold slack of the routed logic at the slow Liberty corner, 5% derate | at least 0 | 0.867 | ns | tt | 0.867 | 0.867 | met | no macro |
 | Worst setup or hold slack of the routed logic at the fast Liberty corner, 5% derate | at least 0 | 0.195 | ns | tt | 0.195 | 0.195 | met | no macro |
 | Violations left by the detailed router of the logic | at most 0 | 0 | count | tt | 0 | 0 | met | no macro |
-| Droop at the chosen code at 85 C less its droop at -20 C, at each corner's process and supply | at least 0 | 36.239 | mV | ss_cold | 36.239 | 50.255 | met | not in the bench |
+| Droop at the chosen code at 85 C less its droop at -20 C, at each corner's process and supply | at least 0 | 36.241 | mV | ss_cold | 36.241 | 50.26 | met | not in the bench |
 | Sign changes of VWL about its settled level after a 10 uA load step, one overshoot allowed | at most 1 | 1 | count | tt | 1 | 1 | met | not in the bench |
 | Static supply current of the droop stage at the chosen code, 1.8 V, typical, 25 C | at most 20 | 14.668 | uA | tt | 14.668 | 14.668 | met | not in the bench |
-| Write margin at 1.4 V with VWL held at its lowest level under back-to-back reads, mean minus 3 sigma | at least 100 | 166.6 | mV | fs_cold temp=85, 3sigma of 50 samples | 166.6 | 413.8 | met on the schematic | not in the bench |
+| Write margin at 1.4 V with VWL held at its lowest level under back-to-back reads, mean minus 3 sigma | at least 100 | 160.95 | mV | fs_cold temp=85, 3sigma of 50 samples | 160.95 | 419.88 | met on the schematic | not in the bench |
 | Lowest VDD - VWL while the host supply falls 0.4 V in 10 ns with reads running | at least 0 | 129.96 | mV | sf_hot temp=-20 | 129.96 | 166.06 | met on the schematic | not in the bench |
 | Reads that fail (differential under 100 mV or a flipped cell) during the host supply sag | at most 0 | 0 | count | sf_hot temp=-20 | 0 | 0 | met on the schematic | not in the bench |
 | A, D and WEN moving 0.3 ns after the falling edge of a write, bits of three words read back correctly | at least 48 | 48 | bits | tt | 48 | 48 | met on the schematic | extracted |
-| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1128.6 | mV | ss_cold, 3sigma of 50 samples | 1128.6 | 1375.6 | met on the schematic | not in the bench |
-| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 778.25 | mV | fs_cold, 3sigma of 50 samples | 778.25 | 1021.5 | met on the schematic | not in the bench |
+| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1114.6 | mV | ss_cold, 3sigma of 50 samples | 1114.6 | 1422.6 | met on the schematic | not in the bench |
+| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 671.41 | mV | fs_cold, 3sigma of 50 samples | 671.41 | 1162.9 | met on the schematic | not in the bench |
 | Model stage: clock edge to the far end of word line 15 at half swing, 1.4 V, slow, -20 C | at most 2.3 | 2.1865 | ns | ss_cold | 2.1865 | 2.1865 | met on the schematic | not in the bench |
 | Model stage: far word line to SAE at half swing, 1.4 V, slow, -20 C | at most 1 | 0.9556 | ns | ss_cold | 0.9556 | 0.9556 | met on the schematic | not in the bench |
 | Model stage: SAE to Q at half swing, slower data value, 1.4 V, slow, -20 C | at most 1.2 | 1.0652 | ns | ss_cold | 1.0652 | 1.0652 | met on the schematic | not in the bench |
-| Whole macro's supply current with SLEEP high and the clock stopped low, settled transient | at most 3 | 0.16561 | uA | ff_hot | 0.0028103 | 0.16561 | met on the schematic | extracted |
+| Whole macro's supply current with SLEEP high and the clock stopped low, settled transient | at most 3 | 0.16561 | uA | ff_hot | 0.0027347 | 0.16561 | met on the schematic | extracted |
 | Words kept through sleep, a write and a read in sleep ignored, accesses from the first permitted edge, bits correct | at least 80 | 80 | bits | tt | 80 | 80 | met on the schematic | extracted |
 | Lowest VWL less VDD less the code-11 droop, back-to-back reads from the first permitted edge after SLEEP falls | at least 0 | 63.13 | mV | fs_cold | 63.13 | 112.36 | met on the schematic | not in the bench |
-| Highest VDD - VWL from the end of a 1 us supply ramp until the droop stage's bias is up, SLEEP low | at most 10 | 0.093155 | mV | ss_cold | 0.062263 | 0.093155 | met on the schematic | not in the bench |
+| Highest VDD - VWL from the end of a 1 us supply ramp until the droop stage's bias is up, SLEEP low | at most 10 | 0.091407 | mV | ss_cold | 0.05763 | 0.091407 | met on the schematic | not in the bench |
 | Bitline differential of the far cell 0.3 ns after word line 15 reaches half its level | at least 60 | 554.56 | mV | ss_cold | 554.56 | 1920.5 | met | extracted |
 | Largest \|BL - BLB\| of any column 2 ns after PCHB falls, after a full-swing read of each value | at most 10 | 0 | mV | ss_cold | 0 | 0 | met | own block, extracted |
 | Largest VDD less the lower bitline of any column 2 ns after PCHB falls, after a full-swing read of each value | at most 50 | 0.01 | mV | ss_cold | 0.01 | 0.01 | met | own block, extracted |
@@ -199,6 +203,7 @@ write driver's.
 | Mean differential that reads a 1, the offset drawn into the layout toward 0 | at most 5 | 0.08 | mV | ss_cold, mean of 50 samples | 0.08 | 0.08 | met | own block, extracted |
 | Mean differential that reads a 0, the offset drawn into the layout toward 1 | at most 5 | -0.08 | mV | ss_cold, mean of 50 samples | -0.08 | -0.08 | met | own block, extracted |
 | Sign changes of VWL about its settled level after a 10 uA load step, extracted stage, one overshoot allowed | at most 1 | 1 | count | tt | 1 | 1 | met | own block, extracted |
+| Supply current of the extracted droop stage alone with SLP high, at its operating point | at most 100 | 0.49713 | nA | ff_hot | 0.10845 | 0.49713 | met | own block, extracted |
 | WREN at half its swing to the low-going bitline at 10% of VDD, worst column, both data values | at most 1 | 0.4596 | ns | ss_cold | 0.4596 | 0.4596 | met | own block, extracted |
 
 ## Running it
@@ -209,7 +214,8 @@ and OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit under
 Only a configuration whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item stands in `signoff/pending`, which the tests print after the logs.
 
-The main job draws the array and runs every bench of both configurations once at the typical
+The main job draws the blocks, extracts the droop stage for the macro's decks, and runs every
+bench of the macro's and the array's configurations once at the typical
 corner, in three `signoff sim` calls side by side: the macro's benches without mismatch with the
 model, logic and flow benches, the mismatch benches (read SNM, write margin and sense) with 10
 fixed-seed samples where the rows take 50 (`make typical SAMPLES=50` takes 50), and the array's
@@ -223,13 +229,18 @@ make typical
 ```
 
 The tests run the measurement, netlist, generator, model, logic, flow and layout-script tests in
-pytest, draw the array, and then run `signoff run` on each configuration in `signoff/`, the two
-side by side. Each configuration's log ends with its verdict, and its whole results table is
-written to `build/signoff/NAME/spec/table.md`. `.ci/run` installs what the project uses (make,
+pytest, draw the blocks, extract the droop stage for the macro's decks, and then run `signoff
+run` on each configuration in `signoff/`, all six side by side. Each configuration's log ends
+with its verdict, and its whole results table is written to `build/signoff/NAME/spec/table.md`. `.ci/run` installs what the project uses (make,
 patch, a Python venv with `tests/requirements.txt`), checks for the tools above and runs
-`make test`. It took 40 min 21 s of wall time and 263 CPU-min (256 min user, 8 min system) on 8
-cores in the run named under Results. That is over the 30 minutes, and over the 200 CPU-min that
-keep a 2-core machine within CI's 120 min, so it stands in `signoff/pending` (`ci_time`).
+`make test`. It took 34 min 11 s of wall time and 246 CPU-min (238 min user, 7 min system) on 8
+cores in the run named under Results, against 45 min 10 s and 285 CPU-min for the commit before it
+(4ae007b, which also missed one write-margin draw), whose faults check reran the macro's sleep
+bench at five corners. That is over the 30 minutes, and over the 200 CPU-min that keep a 2-core
+machine within CI's 120 min, so it stands in `signoff/pending` (`ci_time`). With eight runs at a
+time the machine's cores slow each other: read_snm's runs took 3.1 s each in CI, against 2.5 s
+each, setup included, for 20 runs in one `signoff sim` call alone on the machine. The CPU time on
+8 cores may therefore overstate what 2 cores would use, but no run on 2 cores has been made.
 
 ```
 .ci/run
@@ -238,8 +249,8 @@ keep a 2-core machine within CI's 120 min, so it stands in `signoff/pending` (`c
 ## Trim code
 
 The macro runs at TRIM1 = 1, TRIM0 = 0 (code 10) at every corner. With the cell as drawn, both
-margin rows hold at all four codes at their worst points. At code 10 the read SNM keeps 246.9 mV
-against its 70 mV limit and the write margin 191.3 mV against 100 mV in the CI run of 49f3d66
+margin rows hold at all four codes at their worst points. At code 10 the read SNM keeps 245.9 mV
+against its 70 mV limit and the write margin 209.0 mV against 100 mV in the CI run of 9cc5d07
 (`doc/assist_notes.rst`, `doc/margins_trim.png`).
 
 ## Other make targets
