@@ -48,13 +48,18 @@ test: unit extract signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs side by side; each log is printed when all have ended, then the pending list
+# Every configuration runs side by side; each log is printed when all have ended, then the pending list.
+# A macro run holds about 2.5 GB, so the macro's configuration runs at most MACRO_JOBS at once (fewer
+# on a machine with fewer cores); the other configurations' runs hold about 1.4 GB.
+MACRO_JOBS := 6
 signoff: extract
 	@mkdir -p build; status=0; pids=""; logs=""; \
+	macro_jobs=$$(nproc); if [ $$macro_jobs -gt $(MACRO_JOBS) ]; then macro_jobs=$(MACRO_JOBS); fi; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
+		case $$config in $(CONFIG)) jobs="-j $$macro_jobs" ;; *) jobs="" ;; esac; \
 		log=build/$$(basename $$config .toml).signoff.log; logs="$$logs $$log"; \
-		signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+		signoff run $$config $$jobs > $$log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for log in $$logs; do echo "== $$log"; cat $$log; done; \
