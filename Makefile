@@ -50,11 +50,12 @@ unit:
 
 # Every configuration runs side by side; each log is printed when all have ended, then the pending list.
 # A macro run holds about 2.5 GB, so the macro's configuration runs at most MACRO_JOBS at once (fewer
-# on a machine with fewer cores); the other configurations' runs hold about 1.4 GB.
+# on a machine with fewer cores; nproc would read the OMP_NUM_THREADS set above); the other
+# configurations' runs hold about 1.4 GB.
 MACRO_JOBS := 6
 signoff: extract
 	@mkdir -p build; status=0; pids=""; logs=""; \
-	macro_jobs=$$(nproc); if [ $$macro_jobs -gt $(MACRO_JOBS) ]; then macro_jobs=$(MACRO_JOBS); fi; \
+	macro_jobs=$$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc); if [ $$macro_jobs -gt $(MACRO_JOBS) ]; then macro_jobs=$(MACRO_JOBS); fi; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		case $$config in $(CONFIG)) jobs="-j $$macro_jobs" ;; *) jobs="" ;; esac; \
