@@ -237,8 +237,8 @@ Specification
 -------------
 
 Every row of the specification and every row of our own, from the CI run on a clean clone of
-commit 9cc5d07 (2026-12-26, ``.ci/run``, SIGNOFF PASS for the macro, the array and the four drawn
-blocks, with every planted fault caught). Where gives
+commit f21f6a6 (2026-12-26, ``.ci/run``, SIGNOFF PASS for the macro, the array and the four drawn
+blocks, with every planted fault caught; the run of 9cc5d07 gave the same figures). Where gives
 the corner of the worst figure (the first of the row's corners where figures tie, and tt for the
 logic and flow rows, which no transistor corner bears on), and "3sigma of 50 samples" is mean
 minus 3 sigma over fixed-seed mismatch samples. The read SNM row at 1.3 V is a stretch row and

@@ -587,3 +587,17 @@ against 45 min 10 s and 285 CPU-min for 4ae007b, still over the 30 min and 200 C
 ``ci_time`` in ``signoff/pending``. Summed over their runs in that CI, the pattern took 59 min,
 read_snm 57 min (1000 runs of about 3.4 s under the load of eight runs at a time) and the model
 bench 31 min.
+
+Seven macro runs at once in CI
+------------------------------
+
+In the CI runs up to 9cc5d07, signoff ran the macro's configuration on all eight cores, and up to
+seven macro simulations of about 2.4 GB each ran at once (five pattern runs, the power run and a
+model reference, seen with ``ps`` during the run of 4ae007b), above the six that the machine's 23
+GB allow. Fix: ``make test`` gives the macro's configuration at most six workers (``MACRO_JOBS``,
+fewer where there are fewer cores). The first try ran it with one: GNU ``nproc`` honours
+``OMP_NUM_THREADS``, which the Makefile sets to 1 for the measurement scripts, so it counted one
+core, and the run was stopped after 11 minutes. The core count is now taken with that variable
+unset. The CI run of f21f6a6 then held at most six macro runs and 14.7 GB at once (sampled every 5
+s), gave the same figures in every row as 9cc5d07, and took 45 min 52 s and 260 CPU-min against
+34 min 11 s and 246 CPU-min.

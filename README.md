@@ -138,13 +138,15 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-`spec/table.md` of the six configurations from the CI run on a clean clone of commit 9cc5d07,
+`spec/table.md` of the six configurations from the CI run on a clean clone of commit f21f6a6,
 2026-12-26: `.ci/run` with an empty HOME and a copy of `../shared` beside the clone, 8 cores,
-34 min 11 s of wall time and 246 CPU-min, with nothing else running. Both are over budget (30
-minutes, 200 CPU-min) and stand in `signoff/pending` as `ci_time`. The run ended SIGNOFF PASS for
-all six: `sram16x16` (every row met, its three planted faults caught), `sram_array`, `precharge`,
-`write_driver`, `sense_amp` (with its layout fault caught) and `wl_droop` (with the bypass fault
-caught). The README's other figures name their own runs.
+45 min 52 s of wall time and 260 CPU-min, with nothing else running and at most six macro
+simulations at once. Both are over budget (30 minutes, 200 CPU-min) and stand in
+`signoff/pending` as `ci_time`. The run ended SIGNOFF PASS for all six: `sram16x16` (every row
+met, its three planted faults caught), `sram_array`, `precharge`, `write_driver`, `sense_amp`
+(with its layout fault caught) and `wl_droop` (with the bypass fault caught). The CI run of
+9cc5d07, the same design with the macro's configuration on all eight cores, gave the same figures
+in every row. The README's other figures name their own runs.
 
 The rows of the macro come from transistors, except the model's and the logic's. In the Array
 column, "extracted" marks rows whose benches hold the array as extracted from its layout (wiring
@@ -233,14 +235,18 @@ pytest, draw the blocks, extract the droop stage for the macro's decks, and then
 run` on each configuration in `signoff/`, all six side by side. Each configuration's log ends
 with its verdict, and its whole results table is written to `build/signoff/NAME/spec/table.md`. `.ci/run` installs what the project uses (make,
 patch, a Python venv with `tests/requirements.txt`), checks for the tools above and runs
-`make test`. It took 34 min 11 s of wall time and 246 CPU-min (238 min user, 7 min system) on 8
-cores in the run named under Results, against 45 min 10 s and 285 CPU-min for the commit before it
-(4ae007b, which also missed one write-margin draw), whose faults check reran the macro's sleep
-bench at five corners. That is over the 30 minutes, and over the 200 CPU-min that keep a 2-core
-machine within CI's 120 min, so it stands in `signoff/pending` (`ci_time`). With eight runs at a
-time the machine's cores slow each other: read_snm's runs took 3.1 s each in CI, against 2.5 s
-each, setup included, for 20 runs in one `signoff sim` call alone on the machine. The CPU time on
-8 cores may therefore overstate what 2 cores would use, but no run on 2 cores has been made.
+`make test`. The macro's configuration runs at most six simulations at once (`MACRO_JOBS`), since
+a macro run holds about 2.5 GB of the machine's 23 GB; the other configurations run beside it. It
+took 45 min 52 s of wall time and 260 CPU-min (252 min user, 7 min system) on 8 cores in the run
+named under Results, with 14.7 GB in use at the most (sampled every 5 s). The run of 9cc5d07, with
+the macro's configuration on all eight cores and up to seven macro runs at once, took 34 min 11 s
+and 246 CPU-min, and the run of 4ae007b, whose faults check reran the macro's sleep bench at five
+corners, 45 min 10 s and 285 CPU-min. That is over the 30 minutes, and over the 200 CPU-min that
+keep a 2-core machine within CI's 120 min, so it stands in `signoff/pending` (`ci_time`). With
+several runs at a time the machine's cores slow each other: read_snm's runs took 3.4 s each in
+the CI run of 9cc5d07, against 2.5 s each, setup included, for 20 runs in one `signoff sim` call
+alone on the machine. The CPU time on 8 cores may therefore overstate what 2 cores would use, but
+no run on 2 cores has been made.
 
 ```
 .ci/run
