@@ -101,15 +101,15 @@ layout:
 	@for script in $(LAYOUT_SCRIPTS); do echo "$(PYTHON_EXE) layout/$$script.py"; \
 		$(PYTHON_EXE) layout/$$script.py || exit 1; done
 
-# PICTURES OF THE ARRAY AND ONE CELL FOR doc/
 # THE DROOP STAGE AS THE MACRO'S DECKS SIMULATE IT: MAGIC'S EXTRACTION WITH ITS PARALLEL FINGERS MERGED
 # Each mismatch run builds a model for every transistor instance, which took 3.4 of the 3.9 s of a
-# read_snm run with the stage's 121 fingers; the 46 merged devices take 1.5 s in all. The stage's own
+# read_snm run with the stage's 121 fingers; with the 46 merged devices the run takes 1.5 s. The stage's own
 # configuration simulates Magic's netlist as it is.
 extract: layout
 	signoff extract signoff/wl_droop.toml wl_droop
 	$(PYTHON) layout/merge_parallel.py build/extracted/wl_droop.spice build/extracted/wl_droop.merged.spice
 
+# PICTURES OF THE ARRAY AND ONE CELL FOR doc/
 pictures: layout
 	$(PYTHON_EXE) layout/render.py
 

@@ -268,6 +268,8 @@ against its 70 mV limit and the write margin 209.0 mV against 100 mV in the CI r
 | `make datasheet-plots` | the datasheet's curves in `doc/`, with matplotlib in `build/plotvenv` |
 | `make timing-char` | setup and hold of every input class and the shortest clock-high phase of the macro at ss_cold and ff_hot (`doc/timing_notes.rst`) |
 | `make leakage-char` | off current a micron of the devices that stay on VDD in sleep, at the five corners |
+| `make layout` | every drawn block's GDS in `build/layout/`, each by its own script |
+| `make extract` | the layouts, Magic's extraction of the droop stage and its merged netlist in `build/extracted/` |
 | `make pictures` | the pictures of the drawn array and one cell |
 
 ## Layout of the repository
