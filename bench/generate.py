@@ -29,7 +29,7 @@ CHECKERBOARD = 0xAAAA
 # Wiring capacitance of the drawn array in fF, from signoff extract of sram_array. The word lines
 # are 0.26 um of metal 2 at 0.125 ohm/sq, so 2.8 ohm a cell pitch.
 WL_WIRE_FF = 24.04
-DWL_WIRE_FF = 27.93
+DWL_WIRE_FF = 27.78
 BL_WIRE_FF = 4.80
 RBL_WIRE_FF = 4.80
 WL_RES_OHM = 2.8
@@ -793,7 +793,7 @@ def read_path(write_driver):
     for c in range(columns):
         lines += [f"Rdwl_{c} {previous} dwl_{c} {WL_RES_OHM}", f"Cdwl_{c} dwl_{c} 0 {DWL_WIRE_FF / columns:.4g}f"]
         previous = f"dwl_{c}"
-    lines += [f"Xdummy_{c} vdd vdd dwl_{c} vdd 0 sram_cell" for c in range(columns)]
+    lines += [f"Xdummy_{c} dbl_{c} dblb_{c} dwl_{c} vdd 0 sram_cell" for c in range(columns)]
     lines += [f"Xreplica_{r} rbl {f'dwl_{far}' if r < k else '0'} vdd 0 sram_replica_cell" for r in range(rows)]
     lines += [f"Crbl rbl 0 {RBL_WIRE_FF}f", "Xprecharge_rbl rbl rbl pchb vdd precharge",
               "Xtiming rbl rden sae vddp 0 replica_timing"]
@@ -804,7 +804,7 @@ def read_path_states():
     rows, columns, far = WORDS, BITS, BITS - 1
     lines = [f".ic v(xcolumn_{r}.q)={{vdd}} v(xcolumn_{r}.qb)=0" for r in range(rows - 1)]
     lines += [f".ic v(xrow_{c}.q)=0 v(xrow_{c}.qb)={{vdd}}" for c in range(far)]
-    lines += [f".ic v(xdummy_{c}.q)=0 v(xdummy_{c}.qb)={{vdd}}" for c in range(columns)]
+    lines += [f".ic v(xdummy_{c}.q)=0 v(xdummy_{c}.qb)={{vdd}} v(dbl_{c})=0 v(dblb_{c})={{vdd}}" for c in range(columns)]
     return lines
 
 
@@ -1082,13 +1082,16 @@ WAKE_WLEN_NS = (0.9, 3.0)  # WLEN rises and falls this long after the edge; RDEN
 
 def word_line(name, port, cells, replica=0):
     """A drawn word line as a ladder of its extracted wiring, with the cells' access gates on it.
-    Data cells have both bitlines at VDD; replica cells pull on RBL, held at VDD."""
+    Data cells have both bitlines at VDD, the dummy row's cells have no bitline contacts, and
+    replica cells pull on RBL, held at VDD."""
     wire = DWL_WIRE_FF if name == "dwl" else WL_WIRE_FF
     lines, previous = [], port
     for c in range(BITS):
         lines += [f"R{name}_{c} {previous} {name}_{c} {WL_RES_OHM}", f"C{name}_{c} {name}_{c} 0 {wire / BITS:.4g}f"]
         previous = f"{name}_{c}"
-    lines += [f"X{name}_cell_{c} vdd vdd {name}_{c} vdd 0 sram_cell" for c in range(cells)]
+    for c in range(cells):
+        bitlines = f"{name}_bl_{c} {name}_blb_{c}" if name == "dwl" else "vdd vdd"
+        lines.append(f"X{name}_cell_{c} {bitlines} {name}_{c} vdd 0 sram_cell")
     lines += [f"X{name}_replica_{r} vdd {previous} vdd 0 sram_replica_cell" for r in range(replica)]
     return lines
 
@@ -1132,7 +1135,8 @@ def wake_vwl():
     lines += ["", "* STORED STATES"]
     lines += [f".ic v(xwl15_cell_{c}.q)={{vdd*{CHECKERBOARD >> c & 1}}} v(xwl15_cell_{c}.qb)={{vdd*{1 - (CHECKERBOARD >> c & 1)}}}"
               for c in range(BITS)]
-    lines += [f".ic v(xdwl_cell_{c}.q)=0 v(xdwl_cell_{c}.qb)={{vdd}}" for c in range(BITS)]
+    lines += [f".ic v(xdwl_cell_{c}.q)=0 v(xdwl_cell_{c}.qb)={{vdd}} v(dwl_bl_{c})=0 v(dwl_blb_{c})={{vdd}}"
+              for c in range(BITS)]
     lines += ["", ".options klu", f".tran 0.1n {ns(last + 100)}n 0 {WAKE_MAX_STEP_NS}n", "", ".control", "set num_threads=1",
               "save v(vwl) v(vwl_11) v(slp) v(wl15) v(xdroop.ready_n) v(xdroop.bias)", "run",
               "let half = supply / 2",

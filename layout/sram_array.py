@@ -41,7 +41,8 @@ def square(layer, x, y, half):
 
 # BIT CELL
 def half_cell(kind):
-    """Left half: access and driver devices on the BL strip, the pull-up beside them, net Q."""
+    """Left half: access and driver devices on the BL strip, the pull-up beside them, net Q. kind:
+    data (bitline contact on the BL line), strapped (bitline contact on the VDD bar) or uncontacted."""
     shapes = [
         # n strip, the 1.28 um driver below the 0.64 um access device
         rect("diff", 300, -125, 1580, 540),
@@ -59,7 +60,6 @@ def half_cell(kind):
 
         square("licon", 0, WL_Y, 85),
         square("licon", 445, 0, 85),        # VSS
-        square("licon", 1260, CELL_HEIGHT, 85),       # BL
         square("licon", 1260, 430, 85),     # Q, n side
         square("licon", 2310, 0, 85),       # VDD
         square("licon", 2310, 585, 85),     # Q, p side
@@ -69,7 +69,6 @@ def half_cell(kind):
 
         rect("li1", -165, WL_Y - 90, 165, WL_Y + 90),
         rect("li1", 280, -100, 610, 100),
-        rect("li1", 1095, CELL_HEIGHT - 100, 1425, CELL_HEIGHT + 100),
         rect("li1", 2145, -85, 2985, 85),
         # net Q, to the gate pad of the other half
         rect("li1", 1095, 345, 2395, 515),
@@ -84,19 +83,23 @@ def half_cell(kind):
         square("via", 0, WL_Y, 75),
         square("via", 445, 0, 75),
     ]
+    if kind != "uncontacted":
+        shapes += [square("licon", 1260, CELL_HEIGHT, 85), rect("li1", 1095, CELL_HEIGHT - 100, 1425, CELL_HEIGHT + 100)]
     if kind == "data":
         shapes += [square("mcon", 1260, CELL_HEIGHT, 85), rect("met1", 1145, -200, 1375, CELL_HEIGHT + 200)]
-    else:
+    elif kind == "strapped":
         # bitline contact to the VDD bar along the cell edge
         shapes += [rect("li1", 1425, CELL_HEIGHT - 85, 2815, CELL_HEIGHT + 85)]
     return shapes
 
 
 def cell(kind):
-    """kind: data, dummy (both bitline contacts on VDD) or replica (BLB contact and QB on VDD)."""
+    """kind: data, dummy (no bitline contacts) or replica (BLB contact and QB on VDD)."""
     if kind == "replica":
-        shapes = half_cell("data") + rotated(half_cell("dummy"))
+        shapes = half_cell("data") + rotated(half_cell("strapped"))
         shapes.append(rect("li1", 3405, 1035, 3575, 1295))     # QB to the VDD bar
+    elif kind == "dummy":
+        shapes = half_cell("uncontacted") + rotated(half_cell("uncontacted"))
     else:
         shapes = half_cell(kind) + rotated(half_cell(kind))
     shapes += [

@@ -35,8 +35,9 @@ def array():
             lines.append(f"Xcell_{r}_{c} BL{c} BLB{c} WL{r} VDD VSS sram_cell")
 
     lines.append("* DUMMY ROW")
+    lines.append("* No bitline contacts, so DWL sees a data row's gates and no cell draws a read current.")
     for c in range(COLUMNS):
-        lines.append(f"Xdummy_{c} VDD VDD DWL VDD VSS sram_cell")
+        lines.append(f"Xdummy_{c} dbl{c} dblb{c} DWL VDD VSS sram_cell")
 
     lines.append("* REPLICA COLUMN")
     for r in range(ROWS):
