@@ -122,31 +122,66 @@ Timing
            |<->|
             tACC
 
-================= ===================================== ========== ========== ====================
-Symbol            Parameter                             ss_cold    ff_hot     Source
-================= ===================================== ========== ========== ====================
-tSU               setup of CEN, WEN, A, D before CLK    -0.05 ns   -0.05 ns   timing notes
-tH                hold of CEN, WEN, A, D after CLK      0.275 ns   0.15 ns    timing notes
-tCKH (measured)   shortest CLK high phase that writes   1.225 ns   0.425 ns   timing notes
-tCKH              CLK high phase, specified minimum     4 ns       4 ns       timing notes
-tACC              CLK to Q, far word and column         4.43 ns    1.45 ns    access row, model bench
-tCYC              cycle time as verified                20 ns      20 ns      pattern row
-tSLS              SLEEP change before a rising edge     5 ns       5 ns       sleep_function row
-tWAKE             SLEEP falling to the first access     45 ns      45 ns      sleep_function and
-                                                                              wake_vwl rows
-================= ===================================== ========== ========== ====================
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 22 14 20
 
-ss_cold is ss, 1.4 V, -20 C and ff_hot is ff, 1.95 V, 85 C. A negative setup time means that an
-input may still change after the rising edge. Setup and hold were measured for each input (CEN,
-WEN, each address bit, D0 and D15) going to each level, and every class has the same worst figures,
-set by an input falling into the window. The inputs may change again from 0.3 ns after the falling
-edge (the ``early_inputs`` row). tACC at ss_cold is the ``access_time`` row on the extracted blocks,
-and at ff_hot the macro reference of the model bench (``doc/model_notes.rst``), both in the CI run
-of 49f3d66. Setup, hold and the measured high phase come from ``make timing-char`` before the
-periphery was drawn, and were not measured again. Every corner wrote
-and read the checkerboard pattern at a 20 ns cycle with a 10 ns high phase, and shorter cycles are
-not characterised. The specified minimum high phase is larger than the measured one, because at
-the measured one the cell is written from the floating bitline (``doc/timing_notes.rst``).
+   * - Symbol
+     - Parameter
+     - ss_cold
+     - ff_hot
+     - Source
+   * - tSU
+     - setup of CEN, WEN, A, D before CLK
+     - not characterised on the current macro; inputs that reach their 50% point 0.05 ns after CLK's fail (the access is lost)
+     - not characterised on the current macro; inputs that reach their 50% point 0.05 ns after CLK's fail (the access is lost)
+     - timing notes
+   * - tH
+     - hold of CEN, WEN, A, D after CLK
+     - 0.275 ns
+     - 0.15 ns
+     - timing notes
+   * - tCKH (measured)
+     - shortest CLK high phase that writes
+     - 1.225 ns
+     - 0.425 ns
+     - timing notes
+   * - tCKH
+     - CLK high phase, specified minimum
+     - 4 ns
+     - 4 ns
+     - timing notes
+   * - tACC
+     - CLK to Q, far word and column
+     - 4.43 ns
+     - 1.45 ns
+     - access row, model bench
+   * - tCYC
+     - cycle time as verified
+     - 20 ns
+     - 20 ns
+     - pattern row
+   * - tSLS
+     - SLEEP change before a rising edge
+     - 5 ns
+     - 5 ns
+     - sleep_function row
+   * - tWAKE
+     - SLEEP falling to the first access
+     - 45 ns
+     - 45 ns
+     - sleep_function and wake_vwl rows
+
+ss_cold is ss, 1.4 V, -20 C and ff_hot is ff, 1.95 V, 85 C. Hold was measured for each input (CEN,
+WEN, each address bit, D0 and D15) going to each level, and every class has the same worst figure.
+The inputs may change again from 0.3 ns after the falling edge (the ``early_inputs`` row). tACC at
+ss_cold is the ``access_time`` row on the extracted blocks, and at ff_hot the macro reference of
+the model bench (``doc/model_notes.rst``), both in the CI run of 49f3d66. Hold and the measured
+high phase come from ``make timing-char`` before the periphery was drawn, and were not measured
+again. Every corner wrote and read the checkerboard pattern at a 20 ns cycle with a 10 ns high
+phase, and shorter cycles are not characterised. The specified minimum high phase is larger than
+the measured one, because at the measured one the cell is written from the floating bitline
+(``doc/timing_notes.rst``).
 
 Supply current
 --------------

@@ -126,6 +126,9 @@ D       -0.05            -0.05            0.275            0.15
 
 The shortest clock-high phase that writes word 15 is 1.225 ns at ss_cold and 0.425 ns at ff_hot.
 
+These setup figures predate the drawn periphery; on the current macro an input 0.05 ns after CLK
+fails at ss_cold and ff_hot.
+
 Against the run before the input buffers (commit 9d48ed9, setup -0.20 and -0.10 ns, hold 0.45 and
 0.20 ns), the setup time grew and the hold time fell by 0.15 ns at ss_cold and by 0.05 ns at
 ff_hot, the buffers' delay.

@@ -1,13 +1,14 @@
 current_design sram16x16_bist
 
 # MACRO FIGURES
-# Setup and hold come from make timing-char on the macro with the extracted array
-# (doc/timing_notes.rst), the worst of CEN, WEN, each address bit, D0 and D15 going to either
-# level. Setup read -0.05 ns at ss_cold and ff_hot and is taken as 0, and hold read 0.275 ns at
-# ss_cold and is taken as 0.3 ns. The longest access is the specification's limit rather than
-# the 4.1 ns measured at ss_cold, so that the collar reads right from any macro that meets the
-# limit. The shortest is the model bench's fastest read, 1.34 ns at ff_hot, taken as 1.0 ns.
-set macro_setup 0.0        ;# CEN, WEN, A, D setup before the macro's rising CLK (ns)
+# Hold comes from make timing-char on the macro with the extracted array (doc/timing_notes.rst), the
+# worst of CEN, WEN, each address bit, D0 and D15 going to either level. It read 0.275 ns at ss_cold
+# and is taken as 0.3 ns. The setup is not characterised on the current macro, where an input
+# 0.05 ns after CLK fails, so macro_setup is a bound with margin, not a measurement. The longest
+# access is the specification's limit rather than the 4.1 ns measured at ss_cold, so that the collar
+# reads right from any macro that meets the limit. The shortest is the model bench's fastest read,
+# 1.34 ns at ff_hot, taken as 1.0 ns.
+set macro_setup 1.0        ;# CEN, WEN, A, D setup before the macro's rising CLK, a bound (ns)
 set macro_hold 0.3         ;# CEN, WEN, A, D hold after the macro's rising CLK (ns)
 set macro_access_max 8.0   ;# rising CLK to Q valid, the specification's limit at 1.4 V, slow, -20 C (ns)
 set macro_access_min 1.0   ;# rising CLK to Q moving, shortest, fast corner (ns)

@@ -120,8 +120,8 @@ word i, bit i (stuck at 0) and at word i, bit 15 - i (stuck at 1), each of which
 own address. Its reset test holds start low for 24 cycles after reset and counts unknown outputs,
 accesses and changes of `done` or `fail`. `flow/run.py` takes the collar through the stock
 OpenROAD flow on sky130hd with the slow (ss, 1.4 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, a
-5% derate and the macro's setup, hold and 8 ns access time as its I/O constraints
-(`flow/constraint.sdc`).
+5% derate, and a setup bound of 1.0 ns, the macro's hold and its 8 ns access time as its I/O
+constraints (`flow/constraint.sdc`). The macro's setup is not characterised on the current macro.
 
 ## Sleep mode
 
