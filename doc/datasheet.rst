@@ -176,7 +176,7 @@ ss_cold is ss, 1.4 V, -20 C and ff_hot is ff, 1.95 V, 85 C. Hold was measured fo
 WEN, each address bit, D0 and D15) going to each level, and every class has the same worst figure.
 The inputs may change again from 0.3 ns after the falling edge (the ``early_inputs`` row). tACC at
 ss_cold is the ``access_time`` row on the extracted blocks, and at ff_hot the macro reference of
-the model bench (``doc/model_notes.rst``), both in the CI run of 49f3d66. Hold and the measured
+the model bench (``doc/model_notes.rst``), both in the CI run of c5dfd9f. Hold and the measured
 high phase come from ``make timing-char`` before the periphery was drawn, and were not measured
 again. Every corner wrote and read the checkerboard pattern at a 20 ns cycle with a 10 ns high
 phase, and shorter cycles are not characterised. The specified minimum high phase is larger than
@@ -208,8 +208,12 @@ These come from the ``sleep_current`` bench (``bench/sleep_current.sp``, a settl
 the whole macro with every cell and output latch set, standby averaged over 400 to 600 ns and sleep
 over 2.6 to 3.6 us) in the CI run on a clean clone of commit 49f3d66, 2026-12-26, the droop stage's
 column from the ``droop`` bench in the same run. The sleep figure
-includes the current into every input pin. The active power at 1.8 V, tt, 25 C and one access per
-50 ns is the ``active_power`` row below.
+includes the current into every input pin.
+
+At 1.8 V, tt, 25 C and one access per 50 ns the macro draws 152.24 uW on a stream of reads alone
+(words 15 and 14 in turn, so every Q flips on every read) and 129.10 uW with writes and reads
+alternating, in the CI run of c5dfd9f. The first is the ``active_power`` row below, and the second
+is printed beside it by the ``power`` bench.
 
 Views
 -----
@@ -239,12 +243,12 @@ precharge        5.80 x 3.50           BL 0.75, BLB 0.75, PCHB 2.12
 write_driver     5.80 x 6.12           BL 0.97, BLB 1.04, WREN 1.93, D 1.07
 sense_amp        5.80 x 16.25          s 2.69, sb 2.70, SAE 3.09, qn 1.80, Q 0.91
 wl_droop         167.9 x 22.22         VWL 300.9, bias 28.4, replica gate 25.9
-sram_array       101.4 x 26.4          WL15 24.0, DWL 27.9, BL15 4.8, BLB15 4.9
+sram_array       101.4 x 26.4          WL15 24.0, DWL 27.8, BL15 4.8, BLB15 4.9
 ================ ===================== ================================================
 
-The capacitances are the sums of each net's wiring capacitors in signoff's extraction of the
-block, in the CI run of 49f3d66. The strip's cells are 5.80 um wide, the column pitch, and stack above the
-array's top edge.
+The capacitances are the sums of each net's wiring capacitors in signoff's extraction of the block,
+in the CI run of 49f3d66, and for the array in ``signoff extract`` at b120a77. The strip's cells
+are 5.80 um wide, the column pitch, and stack above the array's top edge.
 
 .. image:: column_strip.png
 
@@ -272,8 +276,8 @@ Specification
 -------------
 
 Every row of the specification and every row of our own, from the CI run on a clean clone of
-commit f21f6a6 (2026-12-26, ``.ci/run``, SIGNOFF PASS for the macro, the array and the four drawn
-blocks, with every planted fault caught; the run of 9cc5d07 gave the same figures). Where gives
+commit c5dfd9f (2026-12-27, ``.ci/run``, SIGNOFF PASS for the macro, the array and the four drawn
+blocks, with every planted fault caught). Where gives
 the corner of the worst figure (the first of the row's corners where figures tie, and tt for the
 logic and flow rows, which no transistor corner bears on), and "3sigma of 50 samples" is mean
 minus 3 sigma over fixed-seed mismatch samples. The read SNM row at 1.3 V is a stretch row and
@@ -320,22 +324,22 @@ gates nothing.
      - transistors, extracted array
    * - Clock edge to latched data at 1.4 V, slow, -20 C, extracted array
      - at most 8 ns
-     - 4.433 ns
+     - 4.434 ns
      - ss_cold
      - transistors, extracted array
    * - Array standby current at 1.95 V, fast, 85 C, word lines low
      - at most 8 uA
-     - 0.029894 uA
+     - 0.030173 uA
      - ff_hot
      - transistors, extracted array
    * - Active power of all blocks with the droop stage, 1.8 V, typical, 25 C, one access per 50 ns
      - at most 200 uW
-     - 175.78 uW
+     - 152.24 uW with reads alone (129.10 uW with writes and reads alternating)
      - tt
      - transistors, extracted array
    * - Real-number model against transistors, access time error
      - at most 15 %
-     - 8.172 %
+     - 8.359 %
      - tt
      - model against transistors (extracted array)
    * - Self-checking bench of the logic around the macro model, failed checks
@@ -363,6 +367,11 @@ gates nothing.
      - 0 count
      - tt
      - collar (Icarus or routed)
+   * - Bits read back correctly in the power bench, 6 reads alone and 4 between writes
+     - at least 160 bits
+     - 160 bits
+     - tt
+     - transistors, extracted array
    * - Droop at the chosen code at 85 C less its droop at -20 C, at each corner's process and supply
      - at least 0 mV
      - 36.241 mV
@@ -400,12 +409,12 @@ gates nothing.
      - transistors, extracted array
    * - Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma
      - at least 0 mV
-     - 1114.6 mV
+     - 1119.8 mV
      - ss_cold, 3sigma of 50 samples
      - transistors, schematic
    * - Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma
      - at least 0 mV
-     - 671.41 mV
+     - 675.26 mV
      - fs_cold, 3sigma of 50 samples
      - transistors, schematic
    * - Model stage: clock edge to the far end of word line 15 at half swing, 1.4 V, slow, -20 C
@@ -415,17 +424,17 @@ gates nothing.
      - model, from schematic blocks
    * - Model stage: far word line to SAE at half swing, 1.4 V, slow, -20 C
      - at most 1 ns
-     - 0.9556 ns
+     - 0.9573 ns
      - ss_cold
      - model, from schematic blocks
    * - Model stage: SAE to Q at half swing, slower data value, 1.4 V, slow, -20 C
      - at most 1.2 ns
-     - 1.0652 ns
+     - 1.0651 ns
      - ss_cold
      - model, from schematic blocks
    * - Whole macro's supply current with SLEEP high and the clock stopped low, settled transient
      - at most 3 uA
-     - 0.16561 uA
+     - 0.1652 uA
      - ff_hot
      - transistors, extracted array
    * - Words kept through sleep, a write and a read in sleep ignored, accesses from the first permitted edge, bits correct
@@ -435,7 +444,7 @@ gates nothing.
      - transistors, extracted array
    * - Lowest VWL less VDD less the code-11 droop, back-to-back reads from the first permitted edge after SLEEP falls
      - at least 0 mV
-     - 63.13 mV
+     - 63.075 mV
      - fs_cold
      - transistors, schematic
    * - Highest VDD - VWL from the end of a 1 us supply ramp until the droop stage's bias is up, SLEEP low
@@ -445,7 +454,7 @@ gates nothing.
      - transistors, schematic
    * - Bitline differential of the far cell 0.3 ns after word line 15 reaches half its level
      - at least 60 mV
-     - 554.56 mV
+     - 554.84 mV
      - ss_cold
      - transistors, extracted array
    * - Largest \|BL - BLB\| of any column 2 ns after PCHB falls, after a full-swing read of each value
@@ -515,8 +524,9 @@ droop that followed the PMOS threshold would starve the write. At code 10 it run
 .. image:: droop_temperature.png
 
 The access time against supply comes from the real-number model (``doc/model_notes.rst``), over
-the supplies of each corner's block runs. Its slowest point is 3.77 ns at ss, -20 C and 1.4 V,
-against the 3.84 ns that the transistors gave there at that commit and the 8 ns limit.
+the supplies of each corner's block runs. Its slowest point is 4.21 ns at ss, -20 C and 1.4 V,
+against the 4.445 ns that the model bench's macro reference gave there in the same run and the
+8 ns limit.
 
 .. image:: access_supply.png
 
@@ -527,4 +537,4 @@ the right.
 
 The curves come from ``make datasheet-plots`` on 2026-12-25 with the decks of commit 060a54d, and
 the access curve from ``make model-sweep`` and ``doc/plots.py`` with the parameter files of commit
-9d48ed9 on 2026-12-26.
+c5dfd9f on 2026-12-27.

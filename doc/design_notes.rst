@@ -601,3 +601,24 @@ core, and the run was stopped after 11 minutes. The core count is now taken with
 unset. The CI run of f21f6a6 then held at most six macro runs and 14.7 GB at once (sampled every 5
 s), gave the same figures in every row as 9cc5d07, and took 45 min 52 s and 260 CPU-min against
 34 min 11 s and 246 CPU-min.
+
+Every dummy cell drew a read current
+------------------------------------
+
+The ``power`` bench alternated writes and reads and gave 175.78 uW at tt against the 200 uW of
+``active_power`` (CI run of f21f6a6). With reads alone, words 15 and 14 in turn so that every Q
+flips, the same macro drew 240.15 uW (``signoff sim`` of ``power`` at tt on the array of e9a4fe7
+with the deck of 3b52e32). Each of the 16 dummy cells had both bitline contacts on VDD, so while
+DWL was high every one of them conducted a full read current from VDD through its access device
+and the driver of its low node. The power budget had taken a write as the costliest access and had
+no term for the dummy row, and half of the bench's accesses were writes.
+
+Fix: the dummy cells are drawn without bitline contacts, in ``layout/sram_array.py`` and
+``netlist/sram_array.spice`` alike, so each access device's outer diffusion is an island of its own.
+DWL keeps a data row's gates and wire, and no dummy cell has a path from VDD. The ``power`` bench
+now takes ``active_power`` over reads alone, prints the alternating mix as ``mixed_uw`` and counts
+its read bits in the ``power_reads`` row. On the same deck the reads alone draw 152.24 uW and the
+mix 129.10 uW (``signoff sim`` of ``power`` at tt on b120a77, and the CI run of c5dfd9f). DWL's
+wiring fell from 27.93 to 27.78 fF, a 1.58 V step on DWL drew 79.2 fC against 78.6 fC before (a
+one-off copy of the array bench's tt run folder), and the access at ss_cold moved from 4.433 ns
+(CI run of f21f6a6) to 4.434 ns (CI run of c5dfd9f).

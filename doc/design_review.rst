@@ -304,3 +304,9 @@ closed.
      - The layout labels ``s``, ``sb``, ``qi`` and ``qn`` in the top cell.
      - ``tests/test_sense_amp_layout.py`` (the extracted subcircuit holds the four nets), and the
        sense and model rows met with the amplifier extracted.
+   * - A1
+     - Reads alone drew 240 uW at tt: every dummy cell, bitlines on VDD, conducted a read current
+       while DWL was high.
+     - breaks a limit
+     - Dummy cells drawn without bitline contacts.
+     - ``active_power`` on reads alone, ``power_reads``.

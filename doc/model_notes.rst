@@ -66,53 +66,49 @@ the same stages measured on the macro (``macro_clk_wl_ns``, ``macro_wl_sae_ns``,
 Results
 -------
 
-The runs of ``make model-params`` (one corner at a time), 2026-12-26, on the decks and cells of
-commit 9d48ed9, run from its files before the commit (the cells with the drawn array's
-junctions). The stages run on the blocks of ``bench/model_stages.sp``, and the macro columns are the same three stages measured by the
-reference deck on the macro with the extracted array (``macro_*`` figures of the model bench),
-reduced as the model reports them (the two reads' mean for the first two stages and the slower
-read for SAE to Q).
+The run of ``make model-params`` on 2026-12-27 (five corners side by side), on the files of commit
+c5dfd9f. The stages run on the blocks of ``bench/model_stages.sp``, and the macro columns are the
+same three stages measured by the reference deck on the macro with the extracted blocks
+(``macro_*`` figures of the model bench), reduced as the model reports them (the two reads' mean
+for the first two stages and the slower read for SAE to Q).
 
 ========= ======= ======= ===== ============= ============= ============= =======
 Corner    Model   Macro   Error CLK to WL     WL to SAE     SAE to Q      Droop
           (ns)    (ns)    (%)   blocks/macro  blocks/macro  blocks/macro  (mV)
 ========= ======= ======= ===== ============= ============= ============= =======
-tt        1.587   1.671   5.0   0.863 / 0.903 0.381 / 0.408 0.344 / 0.352 220.8
-ss_cold   3.767   3.871   2.7   1.950 / 1.972 0.922 / 0.965 0.895 / 0.890 104.1
-ff_hot    1.214   1.299   6.5   0.670 / 0.735 0.293 / 0.307 0.251 / 0.257 295.2
-sf_hot    2.582   2.685   3.8   1.364 / 1.390 0.625 / 0.685 0.593 / 0.585 142.9
-fs_cold   2.914   3.052   4.5   1.534 / 1.598 0.729 / 0.785 0.651 / 0.665 107.9
+tt        1.754   1.914   8.4   0.931 / 0.986 0.395 / 0.454 0.428 / 0.460 220.4
+ss_cold   4.209   4.445   5.3   2.187 / 2.211 0.957 / 1.057 1.065 / 1.156 106.4
+ff_hot    1.345   1.451   7.3   0.722 / 0.781 0.302 / 0.322 0.321 / 0.342 291.3
+sf_hot    2.840   3.026   6.1   1.504 / 1.564 0.643 / 0.735 0.693 / 0.718 136.9
+fs_cold   3.302   3.480   5.1   1.698 / 1.727 0.764 / 0.858 0.841 / 0.893 116.4
 ========= ======= ======= ===== ============= ============= ============= =======
 
-The model is 2.7 to 6.5% fast at every corner, against the 15% that ``model_access`` allows. The
+The model is 5.1 to 8.4% fast at every corner, against the 15% that ``model_access`` allows. The
 stage rows hold the ss_cold block stages to the access budget (2.3, 1.0 and 1.2 ns).
 
-Before the cells took the drawn array's junctions, the stages deck gave 0.888 ns from word line to
-SAE at ss_cold and the model was 3.6 to 7.2% fast. The schematic cells then carried 0.1856 um2 on
-each bitline-side drain against 0.3936 um2 in the extracted array, so RBL and the bitlines had
-less than half of their junction capacitance in the block runs. With the extracted junctions the
-stage is 0.922 ns, and 43 ps of it still separates the blocks from the macro at ss_cold (14 to 60
-ps at the other corners). The clock-to-word-line stage differs by 22 to 65 ps. The block deck
-takes the word lines' and RBL's wiring as lumped capacitance to ground, and the cells of the edge
-rows carry larger junctions (0.4736 um2 on the bitline side) than the interior cell that the
-schematic copies. We have not traced the rest further. On the macro, word line to SAE takes
-0.965 ns at ss_cold against its 1.0 ns budget; the stage row judges the block figure, 0.922 ns.
+The blocks run 21 to 100 ps ahead of the macro in every stage. The block deck takes the word lines'
+and RBL's wiring as lumped capacitance to ground, its periphery blocks other than the droop stage
+are schematics without wiring, and the cells of the edge rows carry larger junctions (0.4736 um2
+on the bitline side) than the interior cell that the schematic copies. We have not traced the gap
+further. On the macro, word line to SAE takes 1.057 ns at ss_cold, over its 1.0 ns budget; the
+stage row judges the block figure, 0.957 ns.
 
 Access time against supply
 --------------------------
 
 ``make model-sweep`` runs the model at each corner in 50 mV steps over the supplies that its block
 runs cover into ``build/model/access_supply.csv``, and ``make datasheet-plots`` draws it
-(``doc/access_supply.png``). On 2026-12-26, from the parameter files above:
+(``doc/access_supply.png``). On 2026-12-27, from the parameter files above (the curve drawn by
+``doc/plots.py access_supply.png`` alone):
 
 ========= ======== ======== ========
 Corner    1.4 V    1.8 V    1.95 V
 ========= ======== ======== ========
-tt        2.76     1.59     X
-ss_cold   3.77     1.93     1.63
-ff_hot    2.11     1.37     1.21
-sf_hot    2.58     1.60     1.40
-fs_cold   2.91     1.62     1.39
+tt        3.08     1.75     X
+ss_cold   4.21     2.12     1.79
+ff_hot    2.35     1.52     1.35
+sf_hot    2.84     1.75     1.53
+fs_cold   3.30     1.80     1.54
 ========= ======== ======== ========
 
 Times are in ns, and every figure here comes from the model. The tt runs are at 1.8 and 1.4 V, so

@@ -31,24 +31,27 @@ holds:
 - a probe cell with its bitlines held at VDD and its word line at VWL, used to find the weak point.
 
 The wire loads are the drawn array's wiring capacitance from ``signoff extract
-signoff/sram_array.toml sram_array`` (2026-12-25), spread evenly over the cell pitches of each
-line. The word lines are 0.26 um of metal 2, so each section also carries 2.8 ohm at 0.125
-ohm/sq. Extraction is capacitance only, so the macro benches see no word-line resistance.
+signoff/sram_array.toml sram_array`` (2026-12-25, and DWL again on 2026-12-27 at b120a77), spread
+evenly over the cell pitches of each line. The word lines are 0.26 um of metal 2, so each section
+also carries 2.8 ohm at 0.125 ohm/sq. Extraction is capacitance only, so the macro benches see no
+word-line resistance.
 
 ============ ================ ===================
 Net          Extracted (fF)   First estimate (fF)
 ============ ================ ===================
 WL15         24.0             5.6 (16 x 0.35)
-DWL          27.9             5.6
+DWL          27.8             5.6
 BL15, BLB15  4.8, 4.9         4.25 (17 x 0.25)
 RBL          4.8              4.0 (16 x 0.25)
 ============ ================ ===================
 
-The word lines carry four times the estimate, because the cell is 5.8 um wide along them. With
-the 32 access gates, a 1.58 V step on the drawn WL15 draws 68.7 fC at tt (43.5 fF) and one on DWL
-77.5 fC (49.1 fF), from a one-off copy of the array bench's tt run folder with a zero-volt source
-in the word line. The droop, sag and write_margin_dip benches keep 55 fF a row, which covers both. The
-estimate took 80 ohm of word-line wire, and the drawn metal 2 gives 45 ohm.
+The word lines carry four times the estimate, because the cell is 5.8 um wide along them. With the
+32 access gates, a 1.58 V step in 0.2 ns on the drawn WL15 draws 77.0 fC by 1.6 ns at tt (48.7 fF)
+and one on DWL 79.2 fC (50.1 fF), from a one-off copy of the array bench's tt run folder of b120a77
+with a source in each word line in place of its driver. An earlier copy of that folder, which is
+not kept, gave 68.7 and 77.5 fC, and the difference was not traced. The droop, sag and
+write_margin_dip benches keep 55 fF a row, which covers both. The estimate took 80 ohm of word-line
+wire, and the drawn metal 2 gives 45 ohm.
 
 The enables arrive in the control block's order (RDEN, then PCHB, then WLEN) through 200 Ohm with
 0.2 ns edges. Each run prints these figures:

@@ -42,7 +42,9 @@ word-line contact. The rows beside a tap row or at the array's edge have their o
 that side, and the replica column, set apart from column 15, has word-line contacts of its own.
 Bitlines and VDD run down each column on metal 1, and each word line runs on metal 2 with a poly
 contact in every cell, so the array is extracted with capacitance only. From the bottom the array
-holds the dummy row, a tap row, rows 0 to 7, a tap row and rows 8 to 15. The replica column
+holds the dummy row, a tap row, rows 0 to 7, a tap row and rows 8 to 15. The dummy row's cells
+have no bitline contacts, so DWL carries a data row's gates and wire while no dummy cell draws a
+read current. The replica column
 stands beyond column 15, and DWL rises beside it to replica rows 0 and 1. The array is 101.4 by
 26.4 um (2672 um2) and passes DRC in KLayout's deck and in Magic's full rules, and LVS, in
 `signoff/sram_array.toml`.
@@ -51,8 +53,8 @@ stands beyond column 15, and DWL rises beside it to replica rows 0 and 1. The ar
 
 | Net | Wiring capacitance |
 |---|---|
-| WL15 | 24.0 fF (43.5 fF with its 32 access gates, from a 1.58 V step at tt) |
-| DWL | 27.9 fF (49.1 fF with its gates) |
+| WL15 | 24.0 fF (48.7 fF with its 32 access gates, from a 1.58 V step at tt, `doc/sense_notes.rst`) |
+| DWL | 27.8 fF (50.1 fF with its gates) |
 | BL15, BLB15 | 4.8 fF, 4.9 fF |
 | RBL | 4.8 fF |
 
@@ -121,7 +123,7 @@ own address. Its reset test holds start low for 24 cycles after reset and counts
 accesses and changes of `done` or `fail`. `flow/run.py` takes the collar through the stock
 OpenROAD flow on sky130hd with the slow (ss, 1.4 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, a
 5% derate, and a setup bound of 1.0 ns, the macro's hold and its 8 ns access time as its I/O
-constraints (`flow/constraint.sdc`). The macro's setup is not characterised on the current macro.
+constraints (`flow/constraint.sdc`). Setup is not characterised on the current macro.
 
 ## Sleep mode
 
@@ -138,15 +140,14 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-`spec/table.md` of the six configurations from the CI run on a clean clone of commit f21f6a6,
-2026-12-26: `.ci/run` with an empty HOME and a copy of `../shared` beside the clone, 8 cores,
-45 min 52 s of wall time and 260 CPU-min, with nothing else running and at most six macro
-simulations at once. Both are over budget (30 minutes, 200 CPU-min) and stand in
-`signoff/pending` as `ci_time`. The run ended SIGNOFF PASS for all six: `sram16x16` (every row
-met, its three planted faults caught), `sram_array`, `precharge`, `write_driver`, `sense_amp`
-(with its layout fault caught) and `wl_droop` (with the bypass fault caught). The CI run of
-9cc5d07, the same design with the macro's configuration on all eight cores, gave the same figures
-in every row. The README's other figures name their own runs.
+`spec/table.md` of the six configurations from the CI run on a clean clone of commit c5dfd9f,
+2026-12-27: `.ci/run` with an empty HOME and a copy of `../shared` beside the clone, 8 cores, 44
+min 39 s of wall time and 250 CPU-min, with the macro's configuration on six workers and one other
+simulation (a model bench at one corner) running beside it for about five minutes. Both are over
+budget (30 minutes, 200 CPU-min) and stand in `signoff/pending` as `ci_time`. The run ended SIGNOFF
+PASS for all six: `sram16x16` (every row met, its three planted faults caught), `sram_array` (with
+its layout fault caught), `precharge`, `write_driver`, `sense_amp` (with its layout fault caught)
+and `wl_droop` (with the bypass fault caught). The README's other figures name their own runs.
 
 The rows of the macro come from transistors, except the model's and the logic's. In the Array
 column, "extracted" marks rows whose benches hold the array as extracted from its layout (wiring
@@ -159,10 +160,11 @@ logic rows run the BIST collar around the model in Icarus, and the flow rows jud
 collar, which holds no macro. signoff's Status column says "on the schematic" wherever any block of
 a bench is schematic. Rows with "3sigma of 50 samples" are mean minus 3 sigma over signoff's
 fixed-seed mismatch samples, and "temp=" gives the temperature where a row runs its corners at both
-ends of the range. The two sense rows are `sense_ss_cold` and `sense_fs_cold`, and the four rows
-before the array's own are the sleep mode's. The rows after the array's are the drawn blocks' own,
-each on its block alone: the precharge's two, the sense amplifier's four, the droop stage's and the
-write driver's.
+ends of the range. The active power row is taken over reads alone, words 15 and 14 in turn with
+every Q flipping, and the row after the flow's counts the bits that the power bench read back. The
+two sense rows are `sense_ss_cold` and `sense_fs_cold`, and the four rows before the array's own
+are the sleep mode's. The rows after the array's are the drawn blocks' own, each on its block
+alone: the precharge's two, the sense amplifier's four, the droop stage's and the write driver's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Array |
 |---|---|---|---|---|---|---|---|---|
@@ -172,15 +174,16 @@ write driver's.
 | Checkerboard and inverse over all 16 words, bits read back correctly, typical corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | extracted |
 | Checkerboard and inverse over all 16 words, bits read back correctly, every corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | extracted |
 | Critical row and column, extracted, write and read both data values (16 bits x 2) | at least 32 | 32 | bits | tt | 32 | 32 | met on the schematic | extracted |
-| Clock edge to latched data at 1.4 V, slow, -20 C, extracted array | at most 8 | 4.433 | ns | ss_cold | 4.433 | 4.433 | met on the schematic | extracted |
-| Array standby current at 1.95 V, fast, 85 C, word lines low | at most 8 | 0.029894 | uA | ff_hot | 0.029894 | 0.029894 | met on the schematic | extracted |
-| Active power of all blocks with the droop stage, 1.8 V, typical, 25 C, one access per 50 ns | at most 200 | 175.78 | uW | tt | 175.78 | 175.78 | met on the schematic | extracted |
-| Real-number model against transistors, access time error | at most 15 | 8.172 | % | tt | 4.69 | 8.172 | met on the schematic | extracted in the reference |
+| Clock edge to latched data at 1.4 V, slow, -20 C, extracted array | at most 8 | 4.434 | ns | ss_cold | 4.434 | 4.434 | met on the schematic | extracted |
+| Array standby current at 1.95 V, fast, 85 C, word lines low | at most 8 | 0.030173 | uA | ff_hot | 0.030173 | 0.030173 | met on the schematic | extracted |
+| Active power of all blocks with the droop stage, 1.8 V, typical, 25 C, one access per 50 ns | at most 200 | 152.24 | uW | tt, reads alone (129.10 with writes and reads in turn) | 152.24 | 152.24 | met on the schematic | extracted |
+| Real-number model against transistors, access time error | at most 15 | 8.359 | % | tt | 5.115 | 8.359 | met on the schematic | extracted in the reference |
 | Self-checking bench of the logic around the macro model, failed checks | at most 0 | 0 | count | tt | 0 | 0 | met | model |
 | Logic outputs unknown after reset, in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met | no macro |
 | Worst setup or hold slack of the routed logic at the slow Liberty corner, 5% derate | at least 0 | 0.867 | ns | tt | 0.867 | 0.867 | met | no macro |
 | Worst setup or hold slack of the routed logic at the fast Liberty corner, 5% derate | at least 0 | 0.195 | ns | tt | 0.195 | 0.195 | met | no macro |
 | Violations left by the detailed router of the logic | at most 0 | 0 | count | tt | 0 | 0 | met | no macro |
+| Bits read back correctly in the power bench, 6 reads alone and 4 between writes | at least 160 | 160 | bits | tt | 160 | 160 | met on the schematic | extracted |
 | Droop at the chosen code at 85 C less its droop at -20 C, at each corner's process and supply | at least 0 | 36.241 | mV | ss_cold | 36.241 | 50.26 | met | not in the bench |
 | Sign changes of VWL about its settled level after a 10 uA load step, one overshoot allowed | at most 1 | 1 | count | tt | 1 | 1 | met | not in the bench |
 | Static supply current of the droop stage at the chosen code, 1.8 V, typical, 25 C | at most 20 | 14.668 | uA | tt | 14.668 | 14.668 | met | not in the bench |
@@ -188,16 +191,16 @@ write driver's.
 | Lowest VDD - VWL while the host supply falls 0.4 V in 10 ns with reads running | at least 0 | 129.96 | mV | sf_hot temp=-20 | 129.96 | 166.06 | met on the schematic | not in the bench |
 | Reads that fail (differential under 100 mV or a flipped cell) during the host supply sag | at most 0 | 0 | count | sf_hot temp=-20 | 0 | 0 | met on the schematic | not in the bench |
 | A, D and WEN moving 0.3 ns after the falling edge of a write, bits of three words read back correctly | at least 48 | 48 | bits | tt | 48 | 48 | met on the schematic | extracted |
-| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1114.6 | mV | ss_cold, 3sigma of 50 samples | 1114.6 | 1422.6 | met on the schematic | not in the bench |
-| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 671.41 | mV | fs_cold, 3sigma of 50 samples | 671.41 | 1162.9 | met on the schematic | not in the bench |
+| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 1119.8 | mV | ss_cold, 3sigma of 50 samples | 1119.8 | 1424.3 | met on the schematic | not in the bench |
+| Bitline differential at SAE less the amplifier offset, weakest cell, mean minus 3 sigma | at least 0 | 675.26 | mV | fs_cold, 3sigma of 50 samples | 675.26 | 1165.6 | met on the schematic | not in the bench |
 | Model stage: clock edge to the far end of word line 15 at half swing, 1.4 V, slow, -20 C | at most 2.3 | 2.1865 | ns | ss_cold | 2.1865 | 2.1865 | met on the schematic | not in the bench |
-| Model stage: far word line to SAE at half swing, 1.4 V, slow, -20 C | at most 1 | 0.9556 | ns | ss_cold | 0.9556 | 0.9556 | met on the schematic | not in the bench |
-| Model stage: SAE to Q at half swing, slower data value, 1.4 V, slow, -20 C | at most 1.2 | 1.0652 | ns | ss_cold | 1.0652 | 1.0652 | met on the schematic | not in the bench |
-| Whole macro's supply current with SLEEP high and the clock stopped low, settled transient | at most 3 | 0.16561 | uA | ff_hot | 0.0027347 | 0.16561 | met on the schematic | extracted |
+| Model stage: far word line to SAE at half swing, 1.4 V, slow, -20 C | at most 1 | 0.9573 | ns | ss_cold | 0.9573 | 0.9573 | met on the schematic | not in the bench |
+| Model stage: SAE to Q at half swing, slower data value, 1.4 V, slow, -20 C | at most 1.2 | 1.0651 | ns | ss_cold | 1.0651 | 1.0651 | met on the schematic | not in the bench |
+| Whole macro's supply current with SLEEP high and the clock stopped low, settled transient | at most 3 | 0.1652 | uA | ff_hot | 0.0026888 | 0.1652 | met on the schematic | extracted |
 | Words kept through sleep, a write and a read in sleep ignored, accesses from the first permitted edge, bits correct | at least 80 | 80 | bits | tt | 80 | 80 | met on the schematic | extracted |
-| Lowest VWL less VDD less the code-11 droop, back-to-back reads from the first permitted edge after SLEEP falls | at least 0 | 63.13 | mV | fs_cold | 63.13 | 112.36 | met on the schematic | not in the bench |
+| Lowest VWL less VDD less the code-11 droop, back-to-back reads from the first permitted edge after SLEEP falls | at least 0 | 63.075 | mV | fs_cold | 63.075 | 112.25 | met on the schematic | not in the bench |
 | Highest VDD - VWL from the end of a 1 us supply ramp until the droop stage's bias is up, SLEEP low | at most 10 | 0.091407 | mV | ss_cold | 0.05763 | 0.091407 | met on the schematic | not in the bench |
-| Bitline differential of the far cell 0.3 ns after word line 15 reaches half its level | at least 60 | 554.56 | mV | ss_cold | 554.56 | 1920.5 | met | extracted |
+| Bitline differential of the far cell 0.3 ns after word line 15 reaches half its level | at least 60 | 554.84 | mV | ss_cold | 554.84 | 1921 | met | extracted |
 | Largest \|BL - BLB\| of any column 2 ns after PCHB falls, after a full-swing read of each value | at most 10 | 0 | mV | ss_cold | 0 | 0 | met | own block, extracted |
 | Largest VDD less the lower bitline of any column 2 ns after PCHB falls, after a full-swing read of each value | at most 50 | 0.01 | mV | ss_cold | 0.01 | 0.01 | met | own block, extracted |
 | Differential that reads a 1, mean plus 3 sigma of 50 samples | at most 45 | 18.134 | mV | fs_cold, 3sigma of 50 samples | -18.294 | 18.134 | met | own block, extracted |
@@ -231,22 +234,23 @@ make typical
 ```
 
 The tests run the measurement, netlist, generator, model, logic, flow and layout-script tests in
-pytest, draw the blocks, extract the droop stage for the macro's decks, and then run `signoff
-run` on each configuration in `signoff/`, all six side by side. Each configuration's log ends
-with its verdict, and its whole results table is written to `build/signoff/NAME/spec/table.md`. `.ci/run` installs what the project uses (make,
-patch, a Python venv with `tests/requirements.txt`), checks for the tools above and runs
-`make test`. The macro's configuration runs at most six simulations at once (`MACRO_JOBS`), since
-a macro run holds about 2.5 GB of the machine's 23 GB; the other configurations run beside it. It
-took 45 min 52 s of wall time and 260 CPU-min (252 min user, 7 min system) on 8 cores in the run
-named under Results, with 14.7 GB in use at the most (sampled every 5 s). The run of 9cc5d07, with
-the macro's configuration on all eight cores and up to seven macro runs at once, took 34 min 11 s
-and 246 CPU-min, and the run of 4ae007b, whose faults check reran the macro's sleep bench at five
-corners, 45 min 10 s and 285 CPU-min. That is over the 30 minutes, and over the 200 CPU-min that
-keep a 2-core machine within CI's 120 min, so it stands in `signoff/pending` (`ci_time`). With
-several runs at a time the machine's cores slow each other: read_snm's runs took 3.4 s each in
-the CI run of 9cc5d07, against 2.5 s each, setup included, for 20 runs in one `signoff sim` call
-alone on the machine. The CPU time on 8 cores may therefore overstate what 2 cores would use, but
-no run on 2 cores has been made.
+pytest, draw the blocks, extract the droop stage for the macro's decks, and then run `signoff run`
+on each configuration in `signoff/`, all six side by side. Each configuration's log ends with its
+verdict, and its whole results table is written to `build/signoff/NAME/spec/table.md`. `.ci/run`
+installs what the project uses (make, patch, a Python venv with `tests/requirements.txt`), checks
+for the tools above and runs `make test`. The macro's configuration runs at most six simulations at
+once (`MACRO_JOBS`), since a macro run holds about 2.5 GB of the machine's 23 GB; the other
+configurations run beside it. It took 44 min 39 s of wall time and 250 CPU-min (243 min user, 7 min
+system) on 8 cores in the run named under Results, with 14.7 GB in use at the most (sampled every 5
+s). The run of f21f6a6, with the reads of the power bench between writes, took 45 min 52 s and 260
+CPU-min, the run of 9cc5d07, with the macro's configuration on all eight cores and up to seven
+macro runs at once, took 34 min 11 s and 246 CPU-min, and the run of 4ae007b, whose faults check
+reran the macro's sleep bench at five corners, 45 min 10 s and 285 CPU-min. That is over the 30
+minutes, and over the 200 CPU-min that keep a 2-core machine within CI's 120 min, so it stands in
+`signoff/pending` (`ci_time`). With several runs at a time the machine's cores slow each other:
+read_snm's runs took 3.4 s each in the CI run of 9cc5d07, against 2.5 s each, setup included, for
+20 runs in one `signoff sim` call alone on the machine. The CPU time on 8 cores may therefore
+overstate what 2 cores would use, but no run on 2 cores has been made.
 
 ```
 .ci/run
