@@ -505,8 +505,8 @@ def early_inputs():
 
 
 def power():
-    """Reads alone first, the costliest traffic: words 15 and 14 hold inverse words, so every Q
-    flips on every read. Then writes and reads in turn, for the datasheet."""
+    """Reads alone first, words 15 and 14 holding inverse words, so every Q flips on every read.
+    Then writes and reads in turn, for the datasheet."""
     reads = [("R", 15 - k % 2, None) for k in range(POWER_READS)]
     mixed = []
     for k in range(4):
