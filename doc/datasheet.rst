@@ -525,8 +525,8 @@ droop that followed the PMOS threshold would starve the write. At code 10 it run
 
 The access time against supply comes from the real-number model (``doc/model_notes.rst``), over
 the supplies of each corner's block runs. Its slowest point is 4.21 ns at ss, -20 C and 1.4 V,
-against the 4.445 ns that the model bench's macro reference gave there in the same run and the
-8 ns limit.
+against the 4.445 ns that the model bench's macro reference gave there in the ``make
+model-params`` run behind the parameter files, and the 8 ns limit.
 
 .. image:: access_supply.png
 

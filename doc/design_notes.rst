@@ -610,7 +610,7 @@ The ``power`` bench alternated writes and reads and gave 175.78 uW at tt against
 flips, the same macro drew 240.15 uW (``signoff sim`` of ``power`` at tt on the array of e9a4fe7
 with the deck of 3b52e32). Each of the 16 dummy cells had both bitline contacts on VDD, so while
 DWL was high every one of them conducted a full read current from VDD through its access device
-and the driver of its low node. The power budget had taken a write as the costliest access and had
+and the driver of its low node. The power estimate had taken a write as the costliest access and had
 no term for the dummy row, and half of the bench's accesses were writes.
 
 Fix: the dummy cells are drawn without bitline contacts, in ``layout/sram_array.py`` and

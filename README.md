@@ -141,8 +141,8 @@ The datasheet is `doc/datasheet.rst`.
 ## Results
 
 `spec/table.md` of the six configurations from the CI run on a clean clone of commit c5dfd9f,
-2026-12-27: `.ci/run` with an empty HOME and a copy of `../shared` beside the clone, 8 cores, 44
-min 39 s of wall time and 250 CPU-min, with the macro's configuration on six workers and one other
+2026-12-27: `.ci/run` with an empty HOME and a copy of `../shared` beside the clone, 8 cores,
+44 min 39 s of wall time and 250 CPU-min, with the macro's configuration on six workers and one other
 simulation (a model bench at one corner) running beside it for about five minutes. Both are over
 budget (30 minutes, 200 CPU-min) and stand in `signoff/pending` as `ci_time`. The run ended SIGNOFF
 PASS for all six: `sram16x16` (every row met, its three planted faults caught), `sram_array` (with
